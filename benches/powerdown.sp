@@ -1,0 +1,35 @@
+guasar powerdown: whole macro held in power-down with the clock running
+.include ../circuits/guasar.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vrefsrc vrefs 0 {vref}
+rvref vrefs vref 10
+
+* bias source: a pmos mirror on avdd, its reference leg on a supply of its own
+vbiasref biasref 0 {vdd}
+ibiasref biasg 0 5u
+xbiasd biasg biasg biasref biasref sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xbiaso ibias biasg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vpd pd 0 {vdd}
+vinp sinp 0 {vref/2 + 0.3}
+vinn sinn 0 {vref/2 - 0.3}
+rinp sinp vinp 200
+rinn sinn vinn 200
+
+xdut avdd 0 dvdd 0 vref ibias vinp vinn clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid guasar
+
+* leakage settles within the first microsecond; the last one is averaged over whole clock cycles
+.tran 1n 2u
+.meas tran iavdd avg i(vavdd) from=1u to=2u
+.meas tran ivref avg i(vrefsrc) from=1u to=2u
+.meas tran idd_ua param='-(iavdd + ivref)*1e6'
+
+.control
+set num_threads=1
+save i(vavdd) i(vrefsrc)
+run
+.endc
+.end

@@ -1,0 +1,63 @@
+* three-level bottom-plate driver, sized to its capacitor of weight units
+* r = 1 drives vref, g = 1 drives ground, neither drives vcm; r and g are never both high
+
+.subckt dac_driver out r g vref vcm avdd avss weight=1
+
+* switch widths: ron times weight x 133 fF at most 2.5 ns at ss_cold, 3 ns budget less wiring
+.param wref = {max(0.42, 0.55*weight)}
+.param wgnd = {max(0.42, 0.045*weight)}
+.param wcmn = {max(0.42, 0.18*weight)}
+.param wcmp = {max(0.42, 0.09*weight)}
+
+* vref switch
+* 10.8 kohm um at ss_cold, well on source (ron table, 1.2 V): 35 um on the 64-unit capacitor
+xsr out pg vref vref sky130_fd_pr__pfet_01v8 w={wref} l=0.15 ad={0.29*wref} as={0.29*wref} pd={2*wref+0.58} ps={2*wref+0.58}
+
+* ground switch
+* 793 ohm um at ss_cold (ron table, 0 V): 2.9 um on the 64-unit capacitor
+xsg out ng avss avss sky130_fd_pr__nfet_01v8 w={wgnd} l=0.15 ad={0.29*wgnd} as={0.29*wgnd} pd={2*wgnd+0.58} ps={2*wgnd+0.58}
+
+* vcm transmission gate
+* nmos 3.1 kohm um at ss_cold (ron table, 0.6 V) carries it there; the pmos helps at tt and ff only
+xsmn out mg vcm avss sky130_fd_pr__nfet_01v8 w={wcmn} l=0.15 ad={0.29*wcmn} as={0.29*wcmn} pd={2*wcmn+0.58} ps={2*wcmn+0.58}
+xsmp out mgb vcm avdd sky130_fd_pr__pfet_01v8 w={wcmp} l=0.15 ad={0.29*wcmp} as={0.29*wcmp} pd={2*wcmp+0.58} ps={2*wcmp+0.58}
+
+* break-before-make
+* each switch turns on only after its select has been high for two slow inverter delays, and turns off
+* one gate after the select falls, so no two switches of a driver overlap
+xref r pg avdd avss dac_driver_enable
+xgnd g ngb avdd avss dac_driver_enable
+xcm cm mgb avdd avss dac_driver_enable
+
+* vcm select
+xcmn1 cm r avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcmn2 cm g avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcmp1 cmy r avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcmp2 cm g cmy avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* gate polarities
+xgi1 ng ngb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2
+xgi2 ng ngb avdd avdd sky130_fd_pr__pfet_01v8 w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3
+xmi1 mg mgb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2
+xmi2 mg mgb avdd avdd sky130_fd_pr__pfet_01v8 w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3
+
+.ends dac_driver
+
+* delayed-and enable: out is low only while in has been high for the delay
+.subckt dac_driver_enable in outb avdd avss
+
+* delay pair
+* l = 0.5 um sets about 0.3 ns a stage at ss_cold (delay table, scaled by length)
+xd1n inb in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p inb in avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2n ind inb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p ind inb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* nand
+* 2 um drives the 31 um vref switch gate (about 60 fF) in 0.15 ns (delay table, 50 fF)
+xnn1 outb in nx avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnn2 nx ind avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp1 outb in avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp2 outb ind avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends dac_driver_enable

@@ -1,0 +1,41 @@
+"""Figures of the adc bench from the waveforms that its deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+from guasar import measure
+
+NAMES = ["pd", "dvalid", *(f"dout{bit}" for bit in range(9, -1, -1)), "topp", "topn", "smp", "clkc", "sinp", "sinn", "vrefs", "iavdd", "ivref"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    columns = measure.read_wrdata(folder / "adc.txt", NAMES)
+    vref = float(columns["vrefs"][0])
+
+    found = measure.conversions(columns, vdd, vref)
+    if len(found) < 6:
+        raise measure.MeasureError(f"{len(found)} conversions completed, expected 6")
+    for index, item in enumerate(found[:6], start=1):
+        print(f"code{index} = {item['code']}")
+        print(f"ideal{index} = {item['ideal']}")
+    print(f"code_error_lsb = {measure.code_error(found[:6])}")
+    print(f"wake_us = {measure.wake_time(columns, found, vdd) * 1e6:.4f}")
+    print(f"cm_shift_mv = {measure.common_mode_shift(columns, vdd) * 1e3:.4f}")
+
+    time = columns["time"]
+    start, stop = found[0]["valid"], found[5]["valid"]
+    iavdd = measure.average_current(time, columns["iavdd"], start, stop)
+    ivref = measure.average_current(time, columns["ivref"], start, stop)
+    print(f"iavdd_ua = {iavdd * 1e6:.3f}")
+    print(f"ivref_ua = {ivref * 1e6:.3f}")
+    print(f"iavg_analog_ua = {(iavdd + ivref) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"adc bench: {error}")
