@@ -56,12 +56,12 @@ cd2 dout2 0 20f
 cd1 dout1 0 20f
 cd0 dout0 0 20f
 
-.tran 0.5n 7.1u
+.tran 2n 7.1u
 
 .control
 set num_threads=1
-save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc)
+save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1)
 run
-wrdata adc.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc)
+wrdata adc.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1)
 .endc
 .end

@@ -21,15 +21,14 @@ rinn sinn vinn 200
 
 xdut avdd 0 dvdd 0 vref ibias vinp vinn clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid guasar
 
-* leakage settles within the first microsecond; the last one is averaged over whole clock cycles
-.tran 1n 2u
-.meas tran iavdd avg i(vavdd) from=1u to=2u
-.meas tran ivref avg i(vrefsrc) from=1u to=2u
-.meas tran idd_ua param='-(iavdd + ivref)*1e6'
-
+* leakage settles within the first half microsecond, then eight whole clock cycles are averaged
 .control
 set num_threads=1
 save i(vavdd) i(vrefsrc)
-run
+tran 1n 1u
+meas tran iavdd avg i(vavdd) from=0.5u to=1u
+meas tran ivref avg i(vrefsrc) from=0.5u to=1u
+let idd = -(iavdd + ivref) * 1e6
+echo "idd_ua = $&idd"
 .endc
 .end

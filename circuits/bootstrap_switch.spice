@@ -23,8 +23,9 @@ xmo1 gate avdd off avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmo2 off smpb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * track: join the capacitor to the gate
-* 4 um charges the 90 fF gate node in well under 1 ns (delay table, 100 fF)
-xmp gate ctrl ctop ctop sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um charges the 90 fF gate node in well under 1 ns (delay table, 100 fF); hvt because it
+* holds off avdd across the gate in power-down, where a pfet_01v8 leaks 40 nA/um at ff_hot
+xmp gate ctrl ctop ctop sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmx1 ctrl smp avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * start-up device and the keeper that holds ctrl on vin once the gate is boosted
 xmxs ctrl smp cbot avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

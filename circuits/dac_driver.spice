@@ -24,40 +24,52 @@ xsmp out mgb vcm avdd sky130_fd_pr__pfet_01v8 w={wcmp} l=0.15 ad={0.29*wcmp} as=
 
 * break-before-make
 * each switch turns on only after its select has been high for two slow inverter delays, and turns off
-* one gate after the select falls, so no two switches of a driver overlap
-xref r pg avdd avss dac_driver_enable
-xgnd g ngb avdd avss dac_driver_enable
-xcm cm mgb avdd avss dac_driver_enable
+* one gate after the select falls, so no two switches of a driver overlap. The delay inverters
+* have l = 0.5 um for about 0.3 ns a stage at ss_cold (delay table, scaled by length), and the
+* 2 um nand drives the 35 um vref switch gate (about 60 fF) in 0.15 ns (delay table, 50 fF).
+* The logic pmos devices are hvt, as in the kit's standard cells: a minimum-length pfet_01v8
+* leaks about 40 nA/um at ff and 85 C, which put 8 uA on avdd in power-down.
+
+* ref enable
+xref_d1n ref_inb r avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref_d1p ref_inb r avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref_d2n ref_ind ref_inb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref_d2p ref_ind ref_inb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref_nn1 pg r ref_nx avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_nn2 ref_nx ref_ind avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_np1 pg r avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_np2 pg ref_ind avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gnd enable
+xgnd_d1n gnd_inb g avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgnd_d1p gnd_inb g avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgnd_d2n gnd_ind gnd_inb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgnd_d2p gnd_ind gnd_inb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgnd_nn1 ngb g gnd_nx avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnd_nn2 gnd_nx gnd_ind avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnd_np1 ngb g avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnd_np2 ngb gnd_ind avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cm enable
+xcm_d1n cm_inb cm avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcm_d1p cm_inb cm avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcm_d2n cm_ind cm_inb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcm_d2p cm_ind cm_inb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcm_nn1 mgb cm cm_nx avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm_nn2 cm_nx cm_ind avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm_np1 mgb cm avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm_np2 mgb cm_ind avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm select
-xcmn1 cm r avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmn2 cm g avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmp1 cmy r avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcmp2 cm g cmy avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcmn1 cm r avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, minimum size
+xcmn2 cm g avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, minimum size
+xcmp1 cmy r avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, minimum size
+xcmp2 cm g cmy avdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, minimum size
 
 * gate polarities
-xgi1 ng ngb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2
-xgi2 ng ngb avdd avdd sky130_fd_pr__pfet_01v8 w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3
-xmi1 mg mgb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2
-xmi2 mg mgb avdd avdd sky130_fd_pr__pfet_01v8 w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3
+xgi1 ng ngb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2 $ grows with the switch it drives, 0.02 um a unit
+xgi2 ng ngb avdd avdd sky130_fd_pr__pfet_01v8_hvt w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3 $ twice the nmos
+xmi1 mg mgb avss avss sky130_fd_pr__nfet_01v8 w={max(0.42, 0.02*weight)} l=0.15 ad=0.2 as=0.2 pd=2 ps=2 $ grows with the switch it drives, 0.02 um a unit
+xmi2 mg mgb avdd avdd sky130_fd_pr__pfet_01v8_hvt w={max(0.84, 0.04*weight)} l=0.15 ad=0.4 as=0.4 pd=3 ps=3 $ twice the nmos
 
 .ends dac_driver
-
-* delayed-and enable: out is low only while in has been high for the delay
-.subckt dac_driver_enable in outb avdd avss
-
-* delay pair
-* l = 0.5 um sets about 0.3 ns a stage at ss_cold (delay table, scaled by length)
-xd1n inb in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1p inb in avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2n ind inb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2p ind inb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* nand
-* 2 um drives the 31 um vref switch gate (about 60 fF) in 0.15 ns (delay table, 50 fF)
-xnn1 outb in nx avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnn2 nx ind avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnp1 outb in avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnp2 outb ind avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-.ends dac_driver_enable

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from guasar import measure
 
-NAMES = ["pd", "dvalid", *(f"dout{bit}" for bit in range(9, -1, -1)), "topp", "topn", "smp", "clkc", "sinp", "sinn", "vrefs", "iavdd", "ivref"]
+NAMES = ["pd", "dvalid", *(f"dout{bit}" for bit in range(9, -1, -1)), "topp", "topn", "smp", "clkc", "sinp", "sinn", "vrefs", "iavdd", "ivref",
+         "bph1", "bpl1", "bnh1", "bnl1"]
 
 
 def main():

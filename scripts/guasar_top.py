@@ -49,7 +49,7 @@ def netlist():
     lines.append(buffer("bcmpn", "outn", "cmpd_unused", "avdd", "avss"))
     lines.append("")
 
-    lines += ["* bias and vcm", "xbias ibias pda vbp avdd avss bias", "xvcm vref vcm pda vbp avdd avss vcm_buffer", ""]
+    lines += ["* bias and vcm", "xbias ibias pda vbp avdd avss bias", "xvcm vref vcm vcm pda vbp avdd avss vcm_buffer", ""]
     lines += ["* sampling switches", "xswp vinp topp smp avdd avss bootstrap_switch", "xswn vinn topn smp avdd avss bootstrap_switch", ""]
     lines += ["* comparator", "xcmp topp topn vcm az iso clkc vbp outp outn avdd avss comparator", ""]
 

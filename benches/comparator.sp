@@ -1,0 +1,207 @@
+guasar comparator: offset through the auto-zero cycle, decision time, kickback, input capacitance, current
+
+.param tclk = 62.5n
+.param tframe = {16*tclk}
+
+* supplies, the comparator alone on vavdd
+vavdd avdd 0 {vdd}
+vctl ctl 0 {vdd}
+
+* bias source, a pmos mirror diode on a supply of its own
+vbiasref biasref 0 {vdd}
+ibias vbp 0 5u
+xbiasd vbp vbp biasref biasref sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vcm, 50 ohm and 10 pF as the vcm buffer gives it
+vcmideal cmideal 0 {vref/2}
+rcm cmideal vcm 50
+xcmdec1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcmdec2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* controls, one frame from cycle 15 rising
+vclks clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vcmpens cmpens 0 pulse(0 {vdd} {5.75*tclk} 1n 1n {10*tclk - 1n} {tframe})
+vazs azs 0 pulse({vdd} 0 {4.5*tclk} 1n 1n {11.5*tclk - 1n} {tframe})
+visos isos 0 pulse(0 {vdd} {5.5*tclk} 1n 1n {10.5*tclk - 1n} {tframe})
+vsmps smps 0 pulse({vdd} 0 {5*tclk} 1n 1n {11*tclk - 1n} {tframe})
+xbclk clks 0 0 ctl ctl clk sky130_fd_sc_hd__buf_2
+xbcmpen cmpens 0 0 ctl ctl cmpen sky130_fd_sc_hd__buf_2
+xgclk clk cmpen 0 0 ctl ctl clkc sky130_fd_sc_hd__and2_1
+xbaz azs 0 0 ctl ctl az sky130_fd_sc_hd__buf_2
+xbiso isos 0 0 ctl ctl iso sky130_fd_sc_hd__buf_2
+xbsmp smps 0 0 ctl ctl smp sky130_fd_sc_hd__buf_2
+
+* differential drive of the bottom plates
+* diff = a + b*(decision count) + c*(alternating sign), switched on just after the sampling
+* switches open, so each frame samples zero and its decisions see the steps. The steps come
+* 3 ns after each falling edge, as the dac's do. a, b and c are sources set from .control.
+va pa 0 0
+vb pb 0 0
+vc pc 0 0
+vgate g 0 pulse(0 1 {5*tclk + 5n} 1n 1n {11*tclk} {tframe})
+vcount count 0 pwl(0 0 {6.5*tclk+3n} 0 {6.5*tclk+4n} 1 {7.5*tclk+3n} 1 {7.5*tclk+4n} 2 {8.5*tclk+3n} 2 {8.5*tclk+4n} 3
++ {9.5*tclk+3n} 3 {9.5*tclk+4n} 4 {10.5*tclk+3n} 4 {10.5*tclk+4n} 5 {11.5*tclk+3n} 5 {11.5*tclk+4n} 6
++ {12.5*tclk+3n} 6 {12.5*tclk+4n} 7 {13.5*tclk+3n} 7 {13.5*tclk+4n} 8 {14.5*tclk+3n} 8 {14.5*tclk+4n} 9
++ {15.75*tclk} 9 {15.75*tclk+1n} 0 {tframe} 0) r=0
+vsign sign 0 pwl(0 1 {6.5*tclk+3n} 1 {6.5*tclk+4n} -1 {7.5*tclk+3n} -1 {7.5*tclk+4n} 1 {8.5*tclk+3n} 1 {8.5*tclk+4n} -1
++ {9.5*tclk+3n} -1 {9.5*tclk+4n} 1 {10.5*tclk+3n} 1 {10.5*tclk+4n} -1 {11.5*tclk+3n} -1 {11.5*tclk+4n} 1
++ {12.5*tclk+3n} 1 {12.5*tclk+4n} -1 {13.5*tclk+3n} -1 {13.5*tclk+4n} 1 {14.5*tclk+3n} 1 {14.5*tclk+4n} -1
++ {15.75*tclk} -1 {15.75*tclk+1n} 1 {tframe} 1) r=0
+vframe frame 0 pwl(0 0 {tframe + 100n} 0 {tframe + 101n} 10)
+bdiff diff 0 v = v(g) * (v(pa) + v(pb) * (v(count) + v(frame)) + v(pc) * v(sign))
+
+* 20 mV step on the p side after the last decision, for the input capacitance
+vstep step 0 pulse(0 20m {15.5*tclk + 6n} 1n 1n {tclk} {tframe})
+bbotp botp 0 v = {vref/2} + 0.5 * v(diff) + v(step)
+bbotn botn 0 v = {vref/2} - 0.5 * v(diff)
+
+* top plates, 34 pF a side, sampled at vcm through a kit switch
+xcp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcp2 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcp3 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcp4 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcn1 topn botn sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcn2 topn botn sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcn3 topn botn sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcn4 topn botn sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+vtrack track 0 {vref/2}
+xsp topp smp track 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn topn smp track 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+bcm cm 0 v = 0.5 * (v(topp) + v(topn))
+btop top 0 v = v(topp) - v(topn)
+bbottom bottom 0 v = v(botp) - v(botn)
+
+* comparator, p input through a sense source
+vsense topp inp 0
+xdut inp topn vcm az iso clkc vbp outp outn avdd 0 comparator
+xloadp outp 0 0 ctl ctl loadp sky130_fd_sc_hd__buf_1
+xloadn outn 0 0 ctl ctl loadn sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(clkc) v(outp) v(outn) v(top) v(bottom) v(cm) v(inp) v(avdd) v(track) i(vavdd) i(vsense)
+let period = 62.5e-9
+let frame = 16 * period
+
+* coarse ramp, 0.5 mV steps over two frames
+alter va dc = -4.75e-3
+alter vb dc = 0.5e-3
+alter vc dc = 0
+tran 0.2n 2u
+let half = v(avdd)[0] / 2
+set half = "$&half"
+let flip = -1
+meas tran flip when v(outp) = $half rise=1 td=410n
+if flip lt 0
+  echo "coarse ramp: outp never rose"
+  quit
+end
+meas tran topdiff find v(top) at=$&flip
+meas tran botdiff find v(bottom) at=$&flip
+let ratio = topdiff / botdiff
+set ratio = "$&ratio"
+let coarse = botdiff - 0.25e-3
+let start = coarse - 0.5e-3
+set start = "$&start"
+
+* fine ramp, 0.05 mV steps around the coarse trip point
+alter va dc = $start
+alter vb dc = 0.05e-3
+tran 0.2n 2u
+let flip = -1
+meas tran flip when v(outp) = $half rise=1 td=410n
+if flip lt 0
+  echo "fine ramp: outp never rose"
+  quit
+end
+meas tran topdiff find v(top) at=$&flip
+meas tran botdiff find v(bottom) at=$&flip
+let trip = botdiff - 0.025e-3
+let offset = 1000 * (topdiff - 0.025e-3 * $ratio)
+if offset gt -4 and offset lt 4
+  echo "offset_mv = $&offset"
+end
+set trip = "$&trip"
+let halflsb = v(track)[0] / 512 / $ratio
+set halflsb = "$&halflsb"
+
+* one frame of decisions 0.5 lsb either side of the trip point, alternating
+alter va dc = $trip
+alter vb dc = 0
+alter vc dc = $halflsb
+tran 0.2n 1u
+let worst = 0
+let good = 1
+let index = 1
+while index lt 10
+  let edge = -1
+  let rise = index + 1
+  meas tran edge when v(clkc) = $half rise=$&rise
+  let settled = edge + period / 2 - 2e-9
+  let high = -1
+  let low = -1
+  meas tran outpend find v(outp) at=$&settled
+  if index - 2 * floor(index / 2) eq 0
+    meas tran high when v(outp) = $half rise=1 td=$&edge
+    meas tran low when v(outn) = $half fall=1 td=$&edge
+    let right = outpend gt $half
+  else
+    meas tran high when v(outn) = $half rise=1 td=$&edge
+    meas tran low when v(outp) = $half fall=1 td=$&edge
+    let right = outpend lt $half
+  end
+  if edge lt 0 or high lt 0 or low lt 0 or right eq 0
+    let good = 0
+  else
+    let delay = high - edge
+    if low - edge gt delay
+      let delay = low - edge
+    end
+    if delay gt worst
+      let worst = delay
+    end
+  end
+  let index = index + 1
+end
+if good eq 1
+  let decision = worst * 1e9
+  echo "decision_ns = $&decision"
+end
+
+* common mode of the top plates at evaluation, against its value as isolation closes
+let reference = -1
+let highest = -1
+let lowest = -1
+meas tran reference find v(cm) at=343.75n
+meas tran highest max v(cm) from=375n to=968.75n
+meas tran lowest min v(cm) from=375n to=968.75n
+if reference gt 0 and highest gt 0 and lowest gt 0
+  let kick = 1000 * (highest - reference)
+  if 1000 * (reference - lowest) gt kick
+    let kick = 1000 * (reference - lowest)
+  end
+  echo "kick_mv = $&kick"
+end
+
+* input capacitance from the p-side step after the last decision
+let charge = 0
+let before = -1
+let after = -1
+meas tran charge integ i(vsense) from=974n to=998n
+meas tran before find v(inp) at=974n
+meas tran after find v(inp) at=998n
+if before gt 0 and after gt before
+  let cin = 1e15 * charge / (after - before)
+  echo "cin_ff = $&cin"
+end
+
+* average current over the frame
+let supply = 1
+meas tran supply avg i(vavdd) from=0 to=1u
+if supply lt 1
+  let iavg = -1e6 * supply
+  echo "iavg_ua = $&iavg"
+end
+.endc
+
+.end
