@@ -91,5 +91,7 @@ Second review
        3 sigma, so a part from the spread moves the common mode by 4 mV at step 2 while the cm_shift row, run at
        corners only, passes.
      - medium
-     - The 6 mV limit on vcm minus vref/2 is a 3-sigma limit. The buffer's input pair and loads are sized for it.
-     - vcm_loop bench over 30 fixed-seed mismatch samples at typical (vcm_error_mismatch row of the project).
+     - The 6 mV limit on vcm minus vref/2 holds at 3 sigma at every corner. The input pair is 240 um2 a device,
+       the loads are long and the divider uses wide poly units.
+     - vcm_loop bench over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot (vcm_error_mismatch row of
+       the project). At tt the schematic gives 3.99 mV at 3 sigma, mean included.

@@ -25,6 +25,7 @@ def main():
     print(f"code_error_lsb = {measure.code_error(found[:6])}")
     print(f"wake_us = {measure.wake_time(columns, found, vdd) * 1e6:.4f}")
     print(f"cm_shift_mv = {measure.common_mode_shift(columns, vdd) * 1e3:.4f}")
+    print(f"settling_lsb = {measure.top_settling(columns, vdd) / (2 * vref / 1024):.4f}")
 
     time = columns["time"]
     start, stop = found[0]["valid"], found[5]["valid"]

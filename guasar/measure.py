@@ -1,4 +1,4 @@
-"""Measurements on the adc bench's waveforms: codes, code error, wake time, common mode and current."""
+"""Measurements on the adc bench's waveforms: codes, code error, wake time, common mode, settling and current."""
 
 import math
 
@@ -114,6 +114,29 @@ def common_mode_shift(columns, vdd, decisions=9):
         counted += 1
     if not counted:
         raise MeasureError("no conversion with nine evaluations")
+    return worst
+
+
+def top_settling(columns, vdd, decisions=10):
+    """Largest change of the top-plate difference during an evaluation, from its start to 1 ns before its end."""
+    time = columns["time"]
+    difference = columns["topp"] - columns["topn"]
+    rises = crossings(time, columns["clkc"], vdd / 2)
+    falls = crossings(time, columns["clkc"], vdd / 2, rising=False)
+    worst, counted = 0.0, 0
+    for end in crossings(time, columns["smp"], vdd / 2, rising=False):
+        starts = [edge for edge in rises if edge > end][:decisions]
+        if len(starts) < decisions:
+            continue
+        for start in starts:
+            later = falls[falls > start]
+            if not len(later) or later[0] - 1e-9 <= start:
+                raise MeasureError(f"the evaluation at {start * 1e6:.4f} us has no end")
+            settled = value_at(time, difference, later[0] - 1e-9)
+            worst = max(worst, abs(value_at(time, difference, start) - settled))
+        counted += 1
+    if not counted:
+        raise MeasureError(f"no conversion with {decisions} evaluations")
     return worst
 
 

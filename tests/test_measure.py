@@ -14,6 +14,7 @@ def record(path, codes, vds, shift=0.0, release=0.3e-6, tamper=None):
     """A synthetic adc record: one conversion a microsecond, codes on dout at each dvalid pulse."""
     time = np.arange(0, 0.3e-6 + len(codes) * 1e-6 + 1e-6, 1e-9)
     columns = {name: np.zeros_like(time) for name in adc_post.NAMES}
+    columns["time"] = time
     columns["pd"] = np.where(time < release, VDD, 0.0)
     columns["vrefs"][:] = VREF
     columns["topp"][:] = columns["topn"][:] = VREF / 2
@@ -87,6 +88,43 @@ def test_common_mode_shift_takes_the_worst_sign_either_way(tmp_path):
         assert measure.common_mode_shift(columns, VDD) == pytest.approx(1.35e-3, rel=1e-3)
 
 
+def evaluation(index, step):
+    return 0.5e-6 + index * 1e-6 + 0.3e-6 + 31e-9 + step * 62.5e-9
+
+
+def test_top_settling_reads_a_ramp_inside_an_evaluation(tmp_path):
+    for size in (2e-3, -2e-3):
+        def ramp(columns):
+            time = columns["time"]
+            edge = evaluation(0, 3)
+            inside = (time >= edge) & (time < edge + 31e-9)
+            columns["topp"][inside] += size * (time[inside] - edge) / 31e-9
+        path = record(tmp_path / f"adc{size}.txt", [512], [0.5 * LSB], tamper=ramp)
+        columns = measure.read_wrdata(path, adc_post.NAMES)
+        # the record's clock edges fall between samples, so the window is known to half a sample
+        assert measure.top_settling(columns, VDD) == pytest.approx(2e-3 * 29.5 / 31, abs=2e-5)
+
+
+def test_top_settling_catches_a_late_step_on_the_other_plate(tmp_path):
+    def late(columns):
+        time = columns["time"]
+        edge = evaluation(1, 5)
+        columns["topn"][(time >= edge + 10e-9) & (time < edge + 40e-9)] += 3e-3
+    path = record(tmp_path / "adc.txt", [512, 512], [0.5 * LSB, 0.5 * LSB], tamper=late)
+    columns = measure.read_wrdata(path, adc_post.NAMES)
+    assert measure.top_settling(columns, VDD) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_top_settling_needs_ten_evaluations(tmp_path):
+    def silent(columns):
+        columns["clkc"][:] = 0
+    path = record(tmp_path / "adc.txt", [512], [0.5 * LSB], tamper=silent)
+    columns = measure.read_wrdata(path, adc_post.NAMES)
+    assert measure.top_settling(measure.read_wrdata(record(tmp_path / "good.txt", [512], [0.5 * LSB]), adc_post.NAMES), VDD) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.top_settling(columns, VDD)
+
+
 def test_average_current_sign_and_window():
     time = np.linspace(0, 2e-6, 2001)
     current = np.where(time < 1e-6, -10e-6, -30e-6)
@@ -136,6 +174,7 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["code_error_lsb"] == "0"
     assert float(printed["wake_us"]) == pytest.approx(1.15, abs=0.01)
+    assert float(printed["settling_lsb"]) == 0
     assert float(printed["iavg_analog_ua"]) == pytest.approx(120, rel=1e-3)
     assert math.isclose(float(printed["iavdd_ua"]), 100, rel_tol=1e-3)
 
