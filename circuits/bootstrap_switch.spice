@@ -1,5 +1,5 @@
-* gate-bootstrapped nmos sampling switch, after Abo and Gray
-* smp = 1 tracks: the switch gate sits one avdd above vin, so its on-resistance does not follow the input
+* The switch gate is held one avdd above vin while smp is high, as in the bootstrapped switch of "A 10 bit 1 MS/s
+* SAR ADC with one LSB common-mode shift energy-efficient switching scheme for image sensor", section 2.3.
 
 .subckt bootstrap_switch vin vout smp avdd avss
 

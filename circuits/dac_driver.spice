@@ -1,5 +1,4 @@
-* three-level bottom-plate driver, sized to its capacitor of weight units
-* r = 1 drives vref, g = 1 drives ground, neither drives vcm; r and g are never both high
+* The sequencer must never raise r and g together: the vref and ground switches would both close.
 
 .subckt dac_driver out r g vref vcm avdd avss weight=1
 

@@ -26,7 +26,9 @@ First review
        on the falling edge. Auto-zero opens at cycle 3 falling, sampling ends at cycle 4 rising and the isolation
        switches close at cycle 4 falling, each on an edge of its own.
      - Sequencer bench (tests/sequencer): no driver control changes and no sampling release on an evaluation edge.
-       adc bench: code_error at +-0.95 of full scale.
+       adc bench: code_error at +-0.95 of full scale, and settling_lsb, the largest move of the top-plate
+       difference during an evaluation (0.051 LSB at tt, 0.168 at ss_cold, 0.120 at ff_hot on the schematic,
+       against the plan's 0.15 LSB settling line).
    * - 2
      - A plain PMOS dynamic latch cannot meet the offset row, the top-plate capacitance budget and the slow corner
        together.
@@ -44,8 +46,8 @@ First review
      - Power-down left the bias current and the divider flowing.
      - high
      - The ibias path opens in series and every mirror gate is clamped. The divider is cut at its vref end.
-     - powerdown bench at every corner (powerdown_current row); the adc bench wakes from power-down with the ibias
-       pin at its source's compliance.
+     - powerdown bench at every corner (powerdown_current row, 0.254 uA at ff_hot on the schematic); the adc bench
+       wakes from power-down with the ibias pin at its source's compliance.
    * - 5
      - dvalid marked a change of dout, so equal codes in a burst gave one pulse.
      - medium

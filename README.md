@@ -22,7 +22,42 @@ step through vcm, so the comparator's input common mode holds until the last dec
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematics, with the sequencer's RTL in the loop where the whole
+macro runs. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Each figure names the bench that made it, run by `signoff sim signoff/guasar.toml BENCH --corner CORNER` (with
+`--samples 30` for the mismatch rows).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| code_error_tt, code_error | at most 2 LSB | 0 | 1 | 0 | adc |
+| wake_time | at most 2 us | 1.625 | 1.625 | 1.625 | adc |
+| wake_time_stretch (stretch, unmet) | at most 1.5 us | 1.625 | 1.625 | 1.625 | adc |
+| cm_shift (schematic DAC, not yet the extracted one) | at most 5 mV | 1.56 | 1.84 | 2.15 | adc |
+| average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 91.0 | | | adc |
+| powerdown_current | at most 2 uA | | | 0.254 | powerdown |
+| vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
+| vcm_error_mismatch (the project's own row), 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
+| comparator_offset, 3 sigma of 30 samples (unmet) | within 2.34 mV | COMPARATOR_OFFSET | | | comparator |
+| sndr, sndr_stretch, model_agreement | | not built | | | model |
+| logic_bench, flow_slack, flow_violations, sequencer_leakage | | not built | | | logic, flow |
+
+Other figures of the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| average current from avdd / vref (uA) | 73.1 / 17.9 | 68.9 / 19.3 | 76.8 / 16.7 | adc |
+| top-plate difference moving during an evaluation (LSB) | 0.051 | 0.168 | 0.120 | adc |
+| comparator decision time for 0.5 LSB (ns) | COMPARATOR_DECISION | | | comparator |
+| comparator input capacitance (fF) | COMPARATOR_CIN | | | comparator |
+
+![one conversion](doc/conversion.png)
+
+The plot shows the third conversion of the adc bench at tt on the schematics (input -0.2 of full scale, code 410):
+the top plates, the sampling and comparator clocks, and the bottom plates of the 64-unit capacitors in the high
+and low halves of each side. It was made by scripts/plot_conversion.py from the record that the bench writes.
+
+The adc bench takes 6.9 minutes of CPU at tt and 8.2 at ss_cold, on one thread. The list of open items, with the
+best figure of every unmet row, is signoff/pending.
 
 ## Use
 
