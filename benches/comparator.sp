@@ -77,34 +77,54 @@ xdut inp topn vcm az iso clkc vbp outp outn avdd 0 comparator
 xloadp outp 0 0 ctl ctl loadp sky130_fd_sc_hd__buf_1
 xloadn outn 0 0 ctl ctl loadn sky130_fd_sc_hd__buf_1
 
+* The latch resolves in under a nanosecond at ff_hot, where the default tolerance decided
+* 20 mV at the latch input either way. The tighter one adds little run time.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(clkc) v(outp) v(outn) v(top) v(bottom) v(cm) v(inp) v(avdd) v(track) i(vavdd) i(vsense)
 let period = 62.5e-9
 let frame = 16 * period
 
-* coarse ramp, 0.5 mV steps over two frames
-alter va dc = -4.75e-3
-alter vb dc = 0.5e-3
+* coarse ramp, 3 mV steps over two frames
+alter va dc = -28.5e-3
+alter vb dc = 3e-3
 alter vc dc = 0
 tran 0.2n 2u
 let half = v(avdd)[0] / 2
 set half = "$&half"
+meas tran topfirst find v(top) at=374n
+meas tran botfirst find v(bottom) at=374n
+meas tran toplast find v(top) at=937n
+meas tran botlast find v(bottom) at=937n
+let ratio = (toplast - topfirst) / (botlast - botfirst)
+set ratio = "$&ratio"
 let flip = -1
 meas tran flip when v(outp) = $half rise=1 td=410n
 if flip lt 0
   echo "coarse ramp: outp never rose"
   quit
 end
-meas tran topdiff find v(top) at=$&flip
 meas tran botdiff find v(bottom) at=$&flip
-let ratio = topdiff / botdiff
-set ratio = "$&ratio"
-let coarse = botdiff - 0.25e-3
-let start = coarse - 0.5e-3
+let start = botdiff - 3.1e-3
 set start = "$&start"
 
-* fine ramp, 0.05 mV steps around the coarse trip point
+* medium ramp, 0.2 mV steps
+alter va dc = $start
+alter vb dc = 0.2e-3
+tran 0.2n 2u
+let flip = -1
+meas tran flip when v(outp) = $half rise=1 td=410n
+if flip lt 0
+  echo "medium ramp: outp never rose"
+  quit
+end
+meas tran botdiff find v(bottom) at=$&flip
+let start = botdiff - 0.45e-3
+set start = "$&start"
+
+* fine ramp, 0.05 mV steps
 alter va dc = $start
 alter vb dc = 0.05e-3
 tran 0.2n 2u
@@ -118,7 +138,7 @@ meas tran topdiff find v(top) at=$&flip
 meas tran botdiff find v(bottom) at=$&flip
 let trip = botdiff - 0.025e-3
 let offset = 1000 * (topdiff - 0.025e-3 * $ratio)
-if offset gt -4 and offset lt 4
+if offset gt -28 and offset lt 28
   echo "offset_mv = $&offset"
 end
 set trip = "$&trip"

@@ -5,8 +5,10 @@ guasar comparator: preamplifier input-referred noise, an estimate from .noise at
 .include ../circuits/comparator.spice
 .temp 27
 
-* the latch side of the storage capacitors floats while the latch evaluates
-.option rshunt=1e12
+* The second stage gates float once auto-zero opens. 1 Tohm to their drains gives them an
+* operating point and opens above a few hertz, far below the noise band.
+rhold_a xdut.hold_a xdut.amp_a 1e12
+rhold_b xdut.hold_b xdut.amp_b 1e12
 
 * supplies and bias
 vavdd avdd 0 1.8
@@ -27,11 +29,11 @@ xdut inp inn vcm az iso clkc vbp outp outn avdd 0 comparator
 .control
 set num_threads=1
 ac lin 1 1k 1k
-let gain = abs(v(xdut.pre_a) - v(xdut.pre_b))
+let gain = abs(v(xdut.amp_a) - v(xdut.amp_b))
 echo "preamp_gain = $&gain"
 set gain = "$&gain"
 
-noise v(xdut.pre_a, xdut.pre_b) vinp dec 20 1k 10g
+noise v(xdut.amp_a, xdut.amp_b) vinp dec 20 1k 10g
 setplot noise2
 let referred = 1e6 * onoise_total / $gain
 echo "noise_uv_rms = $&referred"

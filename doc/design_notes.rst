@@ -11,7 +11,7 @@ The first powerdown run at ff_hot gave 8.59 uA against the 2 uA limit. The drive
 switches 0.25 uA. The logic PMOS devices of the drivers were minimum-length pfet_01v8, which leak about 40 nA per um
 of width at ff and 85 C, and the bootstrap switch's gate PMOS leaked the same way across its gate node. The logic
 PMOS devices of both blocks are now pfet_01v8_hvt, as in the kit's standard cells. The weight-64 driver's leakage fell
-from 387 nA to 0.2 nA, and the powerdown bench now gives 0.254 uA at ff_hot, most of it in the comparator's logic.
+from 387 nA to 0.2 nA. With the second comparator (below) the powerdown bench gives 0.021 uA at ff_hot.
 
 The driver's delay inverters keep pfet_01v8 at L = 0.5 um. At W = 0.42 um and L = 0.5 um the hvt model falls in a
 BSIM bin whose Dsub and Pclm turn negative at ss and -40 C, and ngspice stops with a fatal error.
@@ -49,25 +49,51 @@ A start-up boost that conducts only while vbp is far from its final level brings
 The DC sweep of the buffer from 0.4 to 0.8 V at ss_cold and 1.7 V (benches/vcm_sweep.sp, run by hand, outside CI)
 gave a worst error of -0.82 mV at 0.4 V, a buffer offset of at most 0.47 mV and 0.19 V of tail headroom.
 
-Comparator, first attempt
--------------------------
+Comparator
+----------
 
-The first comparator misses the offset row. Its findings, in the order they were met:
+The first comparator (lvt-PMOS preamplifier with 130 kohm loads, 200 fF output storage, lvt-PMOS latch) missed the
+offset row. Over 30 samples at tt, 27 tripped outside the bench's ramp of -4.75 to +5.25 mV. With the ramp widened
+to +-28.5 mV the sigma was about 15 mV. Runs with mismatch on one group of devices at a time gave 0.2 mV for the
+preamplifier alone, 0.26 mV for the switches and 13 to 18 mV for the latch. The stored charge moved by only about
+0.1 mV, but the 18 fF capacitors from clkb, added against the latch's reset kick, pulled the latch side's common
+mode from 0.6 V to about 0 V, where the lvt latch pair has almost no gain. Its offset of about 80 mV then stood
+behind a preamplifier gain of only 6.
 
-- After auto-zero the latch side of the storage capacitors floats. Each latch reset kicked those nodes down by
-  about a volt, to -0.41 V at ff_hot, where the reset NMOS devices conduct and the stored offset leaks away.
-  18 fF capacitors from clkb, which moves against the latch tail, now cancel part of the kick.
-- The lvt latch devices' kick mismatch on the floating nodes gave tens of millivolts of offset at the latch input
-  in a variant without the cancelling capacitors.
-- The preamplifier gain is 6.2, not the planned 10, so the latch offset is divided by less than planned.
-- The preamplifier's output time constant, 130 kohm against 100 to 250 fF, is 15 to 30 ns, as long as a DAC step.
-  The overdrive of a large step lingers into the next decision.
-- The comparator bench first gated its clock with a kit and2 whose enable rose while the clock fell, and the gate
-  glitched. The bench's enable now rises in the clock's low phase.
+The second comparator keeps the isolation switches and the first stage, with its loads cut to 124 kohm so that it
+settles at 58 MHz (2.7 ns) with a gain of 6. Its outputs are stored on 150 fF and drive a second stage, an NMOS
+pair with 170 kohm loads whose gates are tied to their own drains during auto-zero, so that its offset is stored
+too. The two stages give a gain of 55 at tt, 92 at ss_cold and 33 at ff_hot ahead of an NMOS StrongARM latch. This
+departs from the plan's PMOS-input latch; the comparator's input devices are still the lvt-PMOS pair. Further
+failures met on the way:
 
-Over 30 samples at tt, 27 tripped outside the bench's ramp of -4.75 to +5.25 mV, so the offset row is far from met.
-Without mismatch the bench gives -0.275 mV at tt, a decision time of 3.11 ns at tt and 12.05 ns at ss_cold, 35.7 fF
-of input capacitance and 12.8 uA. With this comparator the whole converter at tt gives a code error of 0 LSB.
+- A minimum-length latch tail decided in 0.2 ns, and ngspice at its default tolerance returned wrong decisions:
+  a false 35 mV offset, and random decisions for 20 mV at the latch input at ff_hot. The tail is now L = 1 um
+  (0.84 ns at tt) and the comparator bench runs with reltol = 1e-4.
+- The latch reset lifted a starved second-stage output to 2.5 V, and a regular PMOS auto-zero switch then
+  conducted and moved the stored level by up to 20 mV within a frame. The switches' PMOS devices are hvt, and
+  2.6 fF capacitors from clkc hold the peak within 0.2 V of avdd.
+- With W = 0.42 um auto-zero switches the stored level at ss_cold still carried 2 mV of the previous frame after
+  the 280 ns auto-zero, and one sample failed. W = 2 um leaves 0.02 mV.
+- A NAND latch driven straight from the latch outputs loaded them unequally, depending on its state. Inverters
+  now drive the SR latch, so both outputs see the same load.
+- The first comparator's logic PMOS devices leaked 236 nA at ff_hot in power-down. With hvt devices the block
+  leaks 0.67 nA (hand run of the block alone).
+
+Results of the comparator bench on the schematic, without mismatch (tt, ss_cold, ff_hot): decision time for
+0.5 LSB 0.84, 1.13 and 0.72 ns, input capacitance 19.7, 18.5 and 20.8 fF, top-plate kick 0.025, 0.017 and
+0.035 mV, current 18.6, 19.8 and 18.0 uA. Over 30 samples: 3 sigma about the mean 0.77 mV at tt (the row),
+0.40 mV at ss_cold and 1.56 mV at ff_hot, where the lower gain lets the latch offset through. The hand-run noise
+deck estimates 165 uV rms at the input at tt, 234 uV with the auto-zero sample (0.10 LSB), an estimate from .noise.
+
+Top plates during an evaluation
+-------------------------------
+
+The adc bench's settling_lsb, the largest move of the top-plate difference from the start to the end of an
+evaluation, rose from 0.051 LSB at tt with the first comparator to 0.181 LSB with the second (0.169 at ss_cold,
+0.120 at ff_hot), above the plan's 0.15 LSB line for settling. The DAC has settled by then with either comparator,
+so the move is most likely the latch's kick reaching the top plates back through both stages' gate-drain
+capacitance after the decision. This cause has not been isolated by a run. The six codes are exact at every corner.
 
 Co-simulation library
 ---------------------
@@ -82,4 +108,4 @@ adc bench run time
 
 With a 0.5 ns print step the adc bench took 12.5 minutes of CPU at tt. At 2 ns it took 8.3 minutes with the
 same codes within 1 LSB, and the step stays at 2 ns. These two runs used a temporary stand-in comparator that was
-never part of the project. With the project's comparator the adc bench takes 6.9 minutes of CPU at tt.
+never part of the project. With the first comparator the adc bench took 6.9 minutes of CPU at tt, and 6.0 with the second.

@@ -27,14 +27,15 @@ First review
        switches close at cycle 4 falling, each on an edge of its own.
      - Sequencer bench (tests/sequencer): no driver control changes and no sampling release on an evaluation edge.
        adc bench: code_error at +-0.95 of full scale, and settling_lsb, the largest move of the top-plate
-       difference during an evaluation (0.051 LSB at tt, 0.168 at ss_cold, 0.120 at ff_hot on the schematic,
-       against the plan's 0.15 LSB settling line).
+       difference during an evaluation (0.181 LSB at tt, 0.169 at ss_cold, 0.120 at ff_hot on the schematic,
+       against the plan's 0.15 LSB settling line, which it exceeds; the six codes are still exact at every corner).
    * - 2
      - A plain PMOS dynamic latch cannot meet the offset row, the top-plate capacitance budget and the slow corner
        together.
      - high
      - Isolation and auto-zero switches, an lvt-PMOS preamplifier with output offset storage, then the PMOS latch.
-     - comparator bench: offset_mv over 30 mismatch samples (comparator_offset row), decision_ns, cin_ff.
+     - comparator bench: offset_mv over 30 mismatch samples (comparator_offset row, 0.77 mV at 3 sigma at tt on
+       the schematic), decision_ns (1.13 ns at ss_cold), cin_ff (18.5 to 20.8 fF).
    * - 3
      - Standard-Vt PMOS devices have no headroom at ss, -40 C and 1.7 V.
      - high
@@ -46,7 +47,7 @@ First review
      - Power-down left the bias current and the divider flowing.
      - high
      - The ibias path opens in series and every mirror gate is clamped. The divider is cut at its vref end.
-     - powerdown bench at every corner (powerdown_current row, 0.254 uA at ff_hot on the schematic); the adc bench
+     - powerdown bench at every corner (powerdown_current row, 0.021 uA at ff_hot on the schematic); the adc bench
        wakes from power-down with the ibias pin at its source's compliance.
    * - 5
      - dvalid marked a change of dout, so equal codes in a burst gave one pulse.
@@ -97,3 +98,25 @@ Second review
        the loads are long and the divider uses wide poly units.
      - vcm_loop bench over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot (vcm_error_mismatch row of
        the project). At tt the schematic gives 3.99 mV at 3 sigma, mean included.
+
+Changes after the plan
+----------------------
+
+The comparator's latch differs from the plan. The plan's PMOS-input latch behind one preamplifier stage missed the
+offset row by a wide margin (see the design notes), so a second stage with its own offset storage now stands between
+the first stage and an NMOS StrongARM latch. The comparator still presents the lvt-PMOS first stage to the top
+plates. This change has not had the independent review that the plan had, and it is listed as open until it does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - The plan's latch offset, about 80 mV at its starved common mode, stood behind a gain of 6.
+     - high
+     - Second stage with stored offset, total gain 33 to 92 over the corners, NMOS StrongARM latch.
+     - comparator_offset row; adc bench code_error at every corner.
+

@@ -29,15 +29,15 @@ Each figure names the bench that made it, run by `signoff sim signoff/guasar.tom
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| code_error_tt, code_error | at most 2 LSB | 0 | 1 | 0 | adc |
+| code_error_tt, code_error | at most 2 LSB | 0 | 0 | 0 | adc |
 | wake_time | at most 2 us | 1.625 | 1.625 | 1.625 | adc |
 | wake_time_stretch (stretch, unmet) | at most 1.5 us | 1.625 | 1.625 | 1.625 | adc |
-| cm_shift (schematic DAC, not yet the extracted one) | at most 5 mV | 1.56 | 1.84 | 2.15 | adc |
-| average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 91.0 | | | adc |
-| powerdown_current | at most 2 uA | | | 0.254 | powerdown |
+| cm_shift (schematic DAC, not yet the extracted one) | at most 5 mV | 1.38 | 1.59 | 2.04 | adc |
+| average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 97.3 | | | adc |
+| powerdown_current | at most 2 uA | | | 0.021 | powerdown |
 | vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
 | vcm_error_mismatch (the project's own row), 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
-| comparator_offset, 3 sigma of 30 samples (unmet) | within 2.34 mV | COMPARATOR_OFFSET | | | comparator |
+| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.79 | 0.40 | 1.60 | comparator |
 | sndr, sndr_stretch, model_agreement | | not built | | | model |
 | logic_bench, flow_slack, flow_violations, sequencer_leakage | | not built | | | logic, flow |
 
@@ -45,10 +45,10 @@ Other figures of the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| average current from avdd / vref (uA) | 73.1 / 17.9 | 68.9 / 19.3 | 76.8 / 16.7 | adc |
-| top-plate difference moving during an evaluation (LSB) | 0.051 | 0.168 | 0.120 | adc |
-| comparator decision time for 0.5 LSB (ns) | COMPARATOR_DECISION | | | comparator |
-| comparator input capacitance (fF) | COMPARATOR_CIN | | | comparator |
+| average current from avdd / vref (uA) | 79.5 / 17.9 | 76.8 / 19.3 | 81.8 / 16.7 | adc |
+| top-plate difference moving during an evaluation (LSB) | 0.181 | 0.169 | 0.120 | adc |
+| comparator decision time for 0.5 LSB (ns) | 0.84 | 1.13 | 0.72 | comparator |
+| comparator input capacitance (fF) | 19.7 | 18.5 | 20.8 | comparator |
 
 ![one conversion](doc/conversion.png)
 
@@ -56,7 +56,7 @@ The plot shows the third conversion of the adc bench at tt on the schematics (in
 the top plates, the sampling and comparator clocks, and the bottom plates of the 64-unit capacitors in the high
 and low halves of each side. It was made by scripts/plot_conversion.py from the record that the bench writes.
 
-The adc bench takes 6.9 minutes of CPU at tt and 8.2 at ss_cold, on one thread. The list of open items, with the
+The adc bench takes about 6.3 minutes at tt and 8.4 at ss_cold on one thread, wall time of a single run. The list of open items, with the
 best figure of every unmet row, is signoff/pending.
 
 ## Use
