@@ -56,7 +56,8 @@ The plot shows the third conversion of the adc bench at tt on the schematics (in
 the top plates, the sampling and comparator clocks, and the bottom plates of the 64-unit capacitors in the high
 and low halves of each side. It was made by scripts/plot_conversion.py from the record that the bench writes.
 
-The adc bench takes about 6.3 minutes at tt and 8.4 at ss_cold on one thread, wall time of a single run. The list of open items, with the
+The adc bench takes about 6.3 minutes at tt and 8.4 at ss_cold on one thread, wall time of a single run. The whole of .ci/run, from a clean clone on 8 cores, took 10 minutes 35 seconds of
+wall time (43 CPU minutes), of which `signoff run` spent 514 s on the benches and 64 s on the planted fault. The list of open items, with the
 best figure of every unmet row, is signoff/pending.
 
 ## Use
