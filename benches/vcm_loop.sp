@@ -40,8 +40,7 @@ let error = (v(vcm) - 0.5 * v(vref)) * 1000
 echo "vcm_error_mv = $&error"
 
 * loop gain at light and heavy load
-* The break leaves the feedback gate's capacitance off vcm. A double-injection break of the
-* same loop agreed within about 1 degree at tt, ss_cold and ff_hot.
+* The break leaves the feedback gate's capacitance off vcm.
 set worst = 1e9
 foreach load 1f 17p
   alter carray c = $load

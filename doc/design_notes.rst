@@ -16,12 +16,12 @@ from 387 nA to 0.2 nA. With the second comparator (below) the powerdown bench gi
 The driver's delay inverters keep pfet_01v8 at L = 0.5 um. At W = 0.42 um and L = 0.5 um the hvt model falls in a
 BSIM bin whose Dsub and Pclm turn negative at ss and -40 C, and ngspice stops with a fatal error.
 
-Nested driver subcircuit
-------------------------
+Second subcircuit in the driver's file
+--------------------------------------
 
-The driver first held its break-before-make enable as a subcircuit defined inside its own, and ngspice warned of a
-redefinition of the subcircuit once per driver instance. The three enable groups are now written out flat in the
-driver.
+The driver's file first defined a second subcircuit, the break-before-make enable, beside the driver. In the
+whole-macro runs ngspice warned that this subcircuit was defined twice. The three enable groups are now written out
+in the driver, so that its file defines one subcircuit, as every other block's does.
 
 vcm buffer offset over mismatch
 -------------------------------

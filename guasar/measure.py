@@ -99,21 +99,28 @@ def wake_time(columns, found, vdd, tolerance=2):
     return good[0] - releases[0]
 
 
+def evaluations(columns, vdd, decisions):
+    """For each conversion with that many evaluations: its sampling end and the starts of its first evaluations."""
+    time = columns["time"]
+    rises = crossings(time, columns["clkc"], vdd / 2)
+    found = []
+    for end in crossings(time, columns["smp"], vdd / 2, rising=False):
+        starts = [edge for edge in rises if edge > end][:decisions]
+        if len(starts) == decisions:
+            found.append((end, starts))
+    if not found:
+        raise MeasureError(f"no conversion with {decisions} evaluations")
+    return found
+
+
 def common_mode_shift(columns, vdd, decisions=9):
     """Largest move of the top plates' common mode at the first evaluations of each conversion, from its value at sampling end."""
     time = columns["time"]
     common = (columns["topp"] + columns["topn"]) / 2
-    evaluations = crossings(time, columns["clkc"], vdd / 2)
-    worst, counted = 0.0, 0
-    for end in crossings(time, columns["smp"], vdd / 2, rising=False):
-        starts = [edge for edge in evaluations if edge > end][:decisions]
-        if len(starts) < decisions:
-            continue
+    worst = 0.0
+    for end, starts in evaluations(columns, vdd, decisions):
         reference = value_at(time, common, end)
         worst = max(worst, *(abs(value_at(time, common, edge) - reference) for edge in starts))
-        counted += 1
-    if not counted:
-        raise MeasureError("no conversion with nine evaluations")
     return worst
 
 
@@ -121,22 +128,15 @@ def top_settling(columns, vdd, decisions=10):
     """Largest change of the top-plate difference during an evaluation, from its start to 1 ns before its end."""
     time = columns["time"]
     difference = columns["topp"] - columns["topn"]
-    rises = crossings(time, columns["clkc"], vdd / 2)
     falls = crossings(time, columns["clkc"], vdd / 2, rising=False)
-    worst, counted = 0.0, 0
-    for end in crossings(time, columns["smp"], vdd / 2, rising=False):
-        starts = [edge for edge in rises if edge > end][:decisions]
-        if len(starts) < decisions:
-            continue
+    worst = 0.0
+    for _, starts in evaluations(columns, vdd, decisions):
         for start in starts:
             later = falls[falls > start]
             if not len(later) or later[0] - 1e-9 <= start:
                 raise MeasureError(f"the evaluation at {start * 1e6:.4f} us has no end")
             settled = value_at(time, difference, later[0] - 1e-9)
             worst = max(worst, abs(value_at(time, difference, start) - settled))
-        counted += 1
-    if not counted:
-        raise MeasureError(f"no conversion with {decisions} evaluations")
     return worst
 
 
