@@ -14,20 +14,24 @@ ibiasref biasg 0 5u
 xbiasd biasg biasg biasref biasref sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbiaso ibias biasg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* clock and power-down, 1 ns edges
+* clock and power-down, 1 ns edges through 50 ohm
 .param tclk = 62.5n
 .param trelease = {300n + 13n}
-vclk clk 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
-vpd pd 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vpd pds 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+rclk clks clk 50
+rpd pds pd 50
 
 * inputs at -0.95, -0.6, -0.2, +0.1, +0.5 and +0.95 of full scale, mid-code, through 200 ohm
+* The fifth sits half an LSB above the step-2 threshold, so decision 1 saturates the comparator
+* and decision 2 must resolve half an LSB of the other sign.
 * each new value arrives 8 cycles before its conversion tracks, while the switches are open
 .param lsb = {2*vref/1024}
 .param vd1 = {-486.5*lsb}
 .param vd2 = {-306.5*lsb}
 .param vd3 = {-101.5*lsb}
 .param vd4 = {51.5*lsb}
-.param vd5 = {256.5*lsb}
+.param vd5 = {255.5*lsb}
 .param vd6 = {486.5*lsb}
 .param tfirst = {trelease + 26*tclk}
 .param t2 = {tfirst - 8*tclk}

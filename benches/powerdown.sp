@@ -12,8 +12,11 @@ ibiasref biasg 0 5u
 xbiasd biasg biasg biasref biasref sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbiaso ibias biasg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
-vpd pd 0 {vdd}
+* clock and power-down through 50 ohm
+vclk clks 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vpd pds 0 {vdd}
+rclk clks clk 50
+rpd pds pd 50
 vinp sinp 0 {vref/2 + 0.3}
 vinn sinn 0 {vref/2 - 0.3}
 rinp sinp vinp 200
