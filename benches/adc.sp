@@ -33,7 +33,7 @@ rpd pds pd 50
 .param vd4 = {51.5*lsb}
 .param vd5 = {255.5*lsb}
 .param vd6 = {486.5*lsb}
-.param tfirst = {trelease + 26*tclk}
+.param tfirst = {trelease + 23*tclk}
 .param t2 = {tfirst - 8*tclk}
 .param t3 = {t2 + 16*tclk}
 .param t4 = {t3 + 16*tclk}

@@ -20,7 +20,7 @@ module sequencer (
     output logic [8:1] g_n_l
 );
 
-  localparam int WAKE_CYCLES = 8;
+  localparam int WAKE_CYCLES = 5;
 
   logic        meta;
   logic        ready;

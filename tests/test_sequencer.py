@@ -63,9 +63,9 @@ def test_cosim_deck(tmp_path):
     figures = {name: float(value) for name, value in
                re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", run.stdout, re.MULTILINE)}
 
-    # tracking starts 10 rising edges after the first edge that sees pd low
+    # tracking starts 7 rising edges after the first edge that sees pd low
     first_edge = math.ceil((RELEASE - FIRST_RISE) / PERIOD)
-    start = FIRST_RISE + (first_edge + 9) * PERIOD
+    start = FIRST_RISE + (first_edge + 6) * PERIOD
     expected = {
         "smp_rise": 0, "az_rise": 0, "az_fall": 4.5, "smp_fall": 5, "iso_rise": 5.5,
         "cmpen_rise": 5.5, "cmpen_fall": 15.5, "iso_fall": 16, "dvalid_rise": 16,
@@ -77,7 +77,7 @@ def test_cosim_deck(tmp_path):
         assert 0.1e-9 < delay < 0.6e-9, f"{name} at {figures[name]:.4e} s, {delay:.3e} s late"
 
     assert figures["clk_rise"] == pytest.approx(start, abs=1e-10)
-    assert figures["dvalid_rise"] - RELEASE <= 27 * PERIOD
+    assert figures["dvalid_rise"] - RELEASE <= 23 * PERIOD
     assert figures["output_high"] == pytest.approx(VDD, abs=1e-3)
 
     levels = {

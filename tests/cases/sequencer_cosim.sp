@@ -32,26 +32,26 @@ meas tran iso_fall when v(iso)=0.85 fall=1
 meas tran dvalid_rise when v(dvalid)=0.85 rise=1
 meas tran dvalid_fall when v(dvalid)=0.85 fall=1
 meas tran dvalid_rise2 when v(dvalid)=0.85 rise=2
-meas tran clk_rise when v(clk)=0.85 rise=13
+meas tran clk_rise when v(clk)=0.85 rise=10
 meas tran output_high max v(dvalid)
 
 * drivers in reset, after the last step and back at sampling
 meas tran reset_rph1 find v(rph1) at=100n
 meas tran reset_gpl1 find v(gpl1) at=100n
-meas tran last_rph1 find v(rph1) at=1760n
-meas tran last_gph1 find v(gph1) at=1760n
-meas tran last_rnl1 find v(rnl1) at=1760n
-meas tran last_gnl1 find v(gnl1) at=1760n
-meas tran last_gph8 find v(gph8) at=1760n
-meas tran last_rnl8 find v(rnl8) at=1760n
-meas tran last_gnl8 find v(gnl8) at=1760n
-meas tran last_gpl1 find v(gpl1) at=1760n
-meas tran back_rph1 find v(rph1) at=1790n
-meas tran back_gnl1 find v(gnl1) at=1790n
-meas tran code_dout9 find v(dout9) at=1800n
-meas tran code_dout5 find v(dout5) at=1800n
-meas tran code_dout0 find v(dout0) at=1800n
-meas tran reset_dout9 find v(dout9) at=1700n
+meas tran last_rph1 find v(rph1) at=1572.5n
+meas tran last_gph1 find v(gph1) at=1572.5n
+meas tran last_rnl1 find v(rnl1) at=1572.5n
+meas tran last_gnl1 find v(gnl1) at=1572.5n
+meas tran last_gph8 find v(gph8) at=1572.5n
+meas tran last_rnl8 find v(rnl8) at=1572.5n
+meas tran last_gnl8 find v(gnl8) at=1572.5n
+meas tran last_gpl1 find v(gpl1) at=1572.5n
+meas tran back_rph1 find v(rph1) at=1602.5n
+meas tran back_gnl1 find v(gnl1) at=1602.5n
+meas tran code_dout9 find v(dout9) at=1612.5n
+meas tran code_dout5 find v(dout5) at=1612.5n
+meas tran code_dout0 find v(dout0) at=1612.5n
+meas tran reset_dout9 find v(dout9) at=1512.5n
 .endc
 
 .end

@@ -5,7 +5,7 @@ module sequencer_tb;
   localparam real PERIOD = 62.5;
   localparam real VREF = 1.2;
   localparam real LSB = 2.0 * VREF / 1024.0;
-  localparam real WAKE_LIMIT = 27.0 * PERIOD;
+  localparam real WAKE_LIMIT = 23.0 * PERIOD;
 
   logic       clk = 1'b0;
   logic       pd = 1'b0;
