@@ -64,8 +64,8 @@ cd0 dout0 0 20f
 
 .control
 set num_threads=1
-save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1)
+save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1) v(vinp) v(vinn) v(avdd) v(xdut.xswp.gate) v(xdut.xswp.ctop) v(xdut.xswp.cbot) v(xdut.xswp.off) v(xdut.xswp.ctrl) v(xdut.xswp.smpb) v(xdut.xswp.slow) v(xdut.xswp.late) v(xdut.xswp.lown) v(xdut.xswp.lowp) v(xdut.xswn.gate) v(xdut.xswn.ctop) v(xdut.xswn.cbot) v(xdut.xswn.off) v(xdut.xswn.ctrl) v(xdut.xswn.smpb) v(xdut.xswn.slow) v(xdut.xswn.late) v(xdut.xswn.lown) v(xdut.xswn.lowp)
 run
-wrdata adc.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1)
+wrdata adc.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1) v(vinp) v(vinn) v(avdd) v(xdut.xswp.gate) v(xdut.xswp.ctop) v(xdut.xswp.cbot) v(xdut.xswp.off) v(xdut.xswp.ctrl) v(xdut.xswp.smpb) v(xdut.xswp.slow) v(xdut.xswp.late) v(xdut.xswp.lown) v(xdut.xswp.lowp) v(xdut.xswn.gate) v(xdut.xswn.ctop) v(xdut.xswn.cbot) v(xdut.xswn.off) v(xdut.xswn.ctrl) v(xdut.xswn.smpb) v(xdut.xswn.slow) v(xdut.xswn.late) v(xdut.xswn.lown) v(xdut.xswn.lowp)
 .endc
 .end

@@ -12,20 +12,21 @@ xms vout gate vin avss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6
 xcb ctop cbot sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold: recharge the capacitor
-* 2 um: recharges 1 pF in a few ns (ron table, source 0 V)
-xmc1 cbot smpb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xmc1 is driven from late, so that cbot is held at avss until xmin has taken it at the start of tracking and
+* is not pulled down through xmin and the source before the gate has fallen at the release.
+xmc1 cbot late avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds cbot within 0.1 V of avss while ctop shares charge with the gate
 * 4 um pmos with its well on ctop, so the junction stays off while ctop is above avdd
 xmc2 ctop gate avdd ctop sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold: pull the gate down
-* the upper device keeps the lower one's drain below avdd while the gate is boosted
-xmo1 gate avdd off avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo2 off smpb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The cascode must carry whatever xmo2 sinks with off still above gate - 1.95 V, or it sees more than the
+* kit's 1.95 V drain to source at the release (off rests at only 1.18 V at ss_cold), so it is eight times xmo2.
+xmo1 gate avdd off avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ off stays above 0.9 V until the gate has come down at every corner
+xmo2 off smpb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel slows the pull on off; gate off within 0.37 ns of smp
 
 * track: join the capacitor to the gate
-* 4 um charges the 90 fF gate node in well under 1 ns (delay table, 100 fF); hvt because it
-* holds off avdd across the gate in power-down, where a pfet_01v8 leaks 40 nA/um at ff_hot
-xmp gate ctrl ctop ctop sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hvt because it holds off avdd across the gate in power-down, where a pfet_01v8 leaks 40 nA/um at ff_hot
+xmp gate ctrl ctop ctop sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the 90 fF gate in under 1 ns (delay table) and halves the charge-sharing kick on cbot
 xmx1 ctrl smp avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * start-up device and the keeper that holds ctrl on vin once the gate is boosted
 xmxs ctrl smp cbot avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,5 +39,15 @@ xmin cbot gate vin avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * control inverter
 xinvn smpb smp avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp smpb smp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* delayed smpb for xmc1
+* The input devices sit at the output and the long current-limiting devices at the rails, so that the edges of
+* smpb couple into slow and not into a small inner node that would leave the rails.
+xslown1 slow smpb lown avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least coupling from smpb
+xslown2 lown avdd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current limit sets about 0.1 ns of delay
+xslowp1 slow smpb lowp avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, holds off avdd in power-down
+xslowp2 lowp avss avdd avdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current limit, hvt for power-down leakage
+xlaten late slow avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 4 um xmc1 in about 30 ps (delay table) and loads slow against coupling
+xlatep late slow avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for equal edges, hvt as the kit's cells
 
 .ends bootstrap_switch

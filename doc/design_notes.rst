@@ -109,3 +109,67 @@ adc bench run time
 With a 0.5 ns print step the adc bench took 12.5 minutes of CPU at tt. At 2 ns it took 8.3 minutes with the
 same codes within 1 LSB, and the step stays at 2 ns. These two runs used a temporary stand-in comparator that was
 never part of the project. With the first comparator the adc bench took 6.9 minutes of CPU at tt, and 6.0 with the second.
+
+Bootstrap switch terminal voltages
+----------------------------------
+
+The switch's devices are held to the kit's model domain for its 1.8 V devices (SkyWater PDK documentation,
+Device Details, 1.8V NMOS FET, operating voltages where SPICE models are valid): 1.95 V drain to source, gate
+to source and body to source. The measurement takes every MOS device of the bootstrap_switch subcircuit as
+parsed from its netlist, and at each instant the drain to source voltage, the gate to each channel terminal,
+and the body to the source, where the source is the lower channel terminal of an NMOS and the higher of a
+PMOS. The largest magnitude over the record is printed as switch_stress_v by the adc bench (both switches)
+and as stress_v by the bootstrap bench (one switch), and the switch_stress row holds the first to 1.95 V.
+Gate to body and drain to body are not counted. The boosted gate stands up to 2.99 V above the grounded
+p-well of xms, xmin and xmxg while tracking, and the drain of xmo1 the same, as in any bootstrapped switch on
+a grounded body.
+
+At ff_hot the original switch failed at the release. The boosted gate sat at 2.90 V when smp fell, xmo2 pulled
+the cascode node off to 0.79 V before the gate had come down, and xmo1 saw 2.23 V drain to source for about
+30 ps in the adc bench. The cause was a cascode of the same width as the device below it. xmo1 could not
+supply what xmo2 sank without its source falling far below its resting level of avdd less one threshold.
+xmo1 is now 16 um and xmo2 2 um at L = 0.5 um, so off stays high until the gate has followed it down.
+
+The block bench showed two further faults of the same switch. At the release, xmc1 pulled cbot down while
+the gate still held xmin on, so the input source fed it through 200 ohm and the input node dipped by up to
+0.12 V while xms was still conducting. The held error then varied by 0.45 LSB over the input range at ff_hot.
+At the start of tracking, xmc1 let go of cbot before xmin had taken it, and the charge that ctop shared with
+the gate pushed cbot and ctrl 0.22 V below avss. xmc1 is now driven by a delayed copy of smpb (slow and late).
+A plain weak inverter in that path was itself kicked 0.3 to 0.5 V beyond the rails by the edges of smpb, so
+the delay comes from current-limiting devices at the rails with minimum-size input devices at the output.
+
+The bootstrap bench integrates with gear. With ngspice's default trapezoidal rule the inverter nodes rang by
+about 0.15 V for a few picoseconds after each fast edge of the kit buffer, which read as false stress.
+
+Results on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stress_v (V), bootstrap bench
+     - 1.862
+     - 1.918
+     - 1.963
+   * - ron_ohm, 15 ns into tracking (ohm), bootstrap bench
+     - 46.1
+     - 44.9
+     - 50.0
+   * - release_ns, smp at half supply to gate 0.3 V above vout, bootstrap bench
+     - 0.36
+     - 0.35
+     - 0.37
+   * - sampled_error_lsb / error_spread_lsb, bootstrap bench
+     - 0.46 / 0.20
+     - 0.31 / 0.06
+     - 0.72 / 0.45
+
+The bootstrap bench's ff_hot stress of 1.963 V is xmc1's gate to drain at the start of tracking after a
+full-scale step, where cbot still dips below avss, and it misses 1.95 V. With a longer delay (current
+limiters of W = 0.42 um, L = 1 um) the spread fell to 0.22 LSB but the limiters' inner nodes left the rails
+and the stress was 1.989 V. At ff_hot xms also sees 1.95 V gate to source at the start of tracking after a
+full-scale step, because its source follows the top plate from the old sample while its gate is already
+boosted above the input node. Neither is settled yet.

@@ -4,10 +4,26 @@ import os
 import sys
 from pathlib import Path
 
-from guasar import measure
+from guasar import measure, stress
+
+SWITCH = Path(__file__).resolve().parents[1] / "circuits" / "bootstrap_switch.spice"
+SWITCH_NODES = ["gate", "ctop", "cbot", "off", "ctrl", "smpb", "slow", "late", "lown", "lowp"]
+SWITCHES = {"xswp": ["vinp", "topp", "smp", "avdd", "avss"], "xswn": ["vinn", "topn", "smp", "avdd", "avss"]}
 
 NAMES = ["pd", "dvalid", *(f"dout{bit}" for bit in range(9, -1, -1)), "topp", "topn", "smp", "clkc", "sinp", "sinn", "vrefs", "iavdd", "ivref",
-         "bph1", "bpl1", "bnh1", "bnl1"]
+         "bph1", "bpl1", "bnh1", "bnl1", "vinp", "vinn", "avdd",
+         *(f"{switch}.{node}" for switch in SWITCHES for node in SWITCH_NODES)]
+
+
+def switch_stress(columns):
+    """Worst terminal voltage across the devices of both sampling switches."""
+    ports, devices = stress.read_subcircuit(SWITCH, "bootstrap_switch")
+    found = []
+    for switch, nodes in SWITCHES.items():
+        voltages = stress.instance_voltages(columns, ports, nodes, f"{switch}.", constants={"avss": 0.0})
+        volts, device, pair, when = stress.worst(devices, voltages, columns["time"])
+        found.append((volts, f"{switch}.{device}", pair, when))
+    return max(found)
 
 
 def main():
@@ -26,6 +42,10 @@ def main():
     print(f"wake_us = {measure.wake_time(columns, found, vdd) * 1e6:.4f}")
     print(f"cm_shift_mv = {measure.common_mode_shift(columns, vdd) * 1e3:.4f}")
     print(f"settling_lsb = {measure.top_settling(columns, vdd) / (2 * vref / 1024):.4f}")
+
+    volts, device, pair, when = switch_stress(columns)
+    print(f"switch_stress_v = {volts:.4f}")
+    print(f"worst switch pair: {device} {pair} at {when * 1e6:.5f} us", file=sys.stderr)
 
     time = columns["time"]
     start, stop = found[0]["valid"], found[5]["valid"]
