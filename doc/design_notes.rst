@@ -173,3 +173,11 @@ limiters of W = 0.42 um, L = 1 um) the spread fell to 0.22 LSB but the limiters'
 and the stress was 1.989 V. At ff_hot xms also sees 1.95 V gate to source at the start of tracking after a
 full-scale step, because its source follows the top plate from the old sample while its gate is already
 boosted above the input node. Neither is settled yet.
+
+The adc bench with this switch at ff_hot gives every code exact (code_error_lsb 0), wake_us 1.625,
+cm_shift_mv 1.49, settling_lsb 0.120 and switch_stress_v 1.9635 V, which misses the switch_stress row. The
+worst pair is no longer xmo1 but xmxs drain to source (ctrl against cbot) in the p-side switch at 6.94 us.
+With the first change alone (xmo1 at 10 um, xmo2 at 2 um and L = 0.5 um, a shorter delay chain) the adc
+bench gave 2.034 V at ff_hot, from the delay chain, and 1.929 V at ss_cold, from xmo1. These adc runs
+use ngspice's default trapezoidal integration, whose ringing on the switch's small nodes has not been
+separated from the real excursions.
