@@ -29,9 +29,13 @@ xdut avdd 0 dvdd 0 vref ibias vinp vinn clk pd dout9 dout8 dout7 dout6 dout5 dou
 set num_threads=1
 save i(vavdd) i(vrefsrc)
 tran 1n 1u
+let iavdd = 1
+let ivref = 1
 meas tran iavdd avg i(vavdd) from=0.5u to=1u
 meas tran ivref avg i(vrefsrc) from=0.5u to=1u
-let idd = -(iavdd + ivref) * 1e6
-echo "idd_ua = $&idd"
+if iavdd lt 1 and ivref lt 1
+  let idd = -(iavdd + ivref) * 1e6
+  echo "idd_ua = $&idd"
+end
 .endc
 .end
