@@ -124,8 +124,13 @@ def common_mode_shift(columns, vdd, decisions=9):
     return worst
 
 
-def top_settling(columns, vdd, decisions=10):
-    """Largest change of the top-plate difference during an evaluation, from its start to 1 ns before its end."""
+def top_settling(columns, vdd, decisions=10, margin=1e-9):
+    """Largest change of the top-plate difference over an evaluation, from margin before its rising edge to
+    margin before its falling edge.
+
+    The clock edge kicks the top plates for a few hundred ps through the preamplifier, while the bottom plates'
+    drivers are still restoring them, so the residue that the latch resolves is read just before the edge.
+    """
     time = columns["time"]
     difference = columns["topp"] - columns["topn"]
     falls = crossings(time, columns["clkc"], vdd / 2, rising=False)
@@ -133,10 +138,10 @@ def top_settling(columns, vdd, decisions=10):
     for _, starts in evaluations(columns, vdd, decisions):
         for start in starts:
             later = falls[falls > start]
-            if not len(later) or later[0] - 1e-9 <= start:
+            if not len(later) or later[0] - margin <= start:
                 raise MeasureError(f"the evaluation at {start * 1e6:.4f} us has no end")
-            settled = value_at(time, difference, later[0] - 1e-9)
-            worst = max(worst, abs(value_at(time, difference, start) - settled))
+            settled = value_at(time, difference, later[0] - margin)
+            worst = max(worst, abs(value_at(time, difference, start - margin) - settled))
     return worst
 
 

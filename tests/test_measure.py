@@ -101,8 +101,8 @@ def test_top_settling_reads_a_ramp_inside_an_evaluation(tmp_path):
             columns["topp"][inside] += size * (time[inside] - edge) / 31e-9
         path = record(tmp_path / f"adc{size}.txt", [512], [0.5 * LSB], tamper=ramp)
         columns = measure.read_wrdata(path, adc_post.NAMES)
-        # the record's clock edges fall between samples, so the window is known to half a sample
-        assert measure.top_settling(columns, VDD) == pytest.approx(2e-3 * 29.5 / 31, abs=2e-5)
+        # the ramp starts at the rising edge and is read 1 ns before the falling one, 30 ns on
+        assert measure.top_settling(columns, VDD) == pytest.approx(2e-3 * 30 / 31, abs=2e-5)
 
 
 def test_top_settling_catches_a_late_step_on_the_other_plate(tmp_path):
@@ -113,6 +113,22 @@ def test_top_settling_catches_a_late_step_on_the_other_plate(tmp_path):
     path = record(tmp_path / "adc.txt", [512, 512], [0.5 * LSB, 0.5 * LSB], tamper=late)
     columns = measure.read_wrdata(path, adc_post.NAMES)
     assert measure.top_settling(columns, VDD) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_top_settling_skips_the_edge_kick_but_not_a_late_step(tmp_path):
+    def kick(columns):
+        time = columns["time"]
+        edge = evaluation(0, 4)
+        columns["topp"][(time >= edge - 0.2e-9) & (time < edge + 0.3e-9)] += 1e-3
+    path = record(tmp_path / "kick.txt", [512], [0.5 * LSB], tamper=kick)
+    assert measure.top_settling(measure.read_wrdata(path, adc_post.NAMES), VDD) == 0
+
+    def settling(columns):
+        time = columns["time"]
+        edge = evaluation(0, 4)
+        columns["topn"][(time >= edge - 5e-9) & (time < edge + 2e-9)] -= 1e-3
+    path = record(tmp_path / "settling.txt", [512], [0.5 * LSB], tamper=settling)
+    assert measure.top_settling(measure.read_wrdata(path, adc_post.NAMES), VDD) == pytest.approx(1e-3, rel=1e-3)
 
 
 def test_top_settling_needs_ten_evaluations(tmp_path):
