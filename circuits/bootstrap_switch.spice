@@ -4,17 +4,20 @@
 .subckt bootstrap_switch vin vout smp avdd avss
 
 * sampling switch
-* 20 um: ron 793 ohm um at ss_cold (ron table, source 0 V) gives 40 ohm, under the 50 ohm line; junction on vout kept small for the 30 fF top-plate budget
-xms vout gate vin avss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* 24 um: ron 793 ohm um at ss_cold (ron table, source 0 V) gives 33 ohm at full boost, and the bootstrap bench
+* gives 42 ohm at ss_cold with the smaller boost below, under the 50 ohm line; junction on vout kept small
+xms vout gate vin avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * boost capacitor
-* 1 pF (about 12 times the gate load) keeps the bootstrap loss near 8%; top plate on the floating node
-xcb ctop cbot sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.55 pF, about six times the gate load, boosts the gate by 0.85 avdd. While the plate charges from a
+* full-scale step, xms carries a few mA and its drop adds to gate to drain, so a boost near the whole
+* avdd took xms past 1.95 V at ff_hot. Top plate on the floating node.
+xcb ctop cbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * hold: recharge the capacitor
 * xmc1 is driven from late, so that cbot is held at avss until xmin has taken it at the start of tracking and
 * is not pulled down through xmin and the source before the gate has fallen at the release.
-xmc1 cbot late avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds cbot within 0.1 V of avss while ctop shares charge with the gate
+xmc1 cbot late avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds cbot within 20 mV of avss while ctop shares charge with the gate
 * 4 um pmos with its well on ctop, so the junction stays off while ctop is above avdd
 xmc2 ctop gate avdd ctop sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -47,7 +50,7 @@ xslown1 slow smpb lown avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xslown2 lown avdd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current limit sets about 0.1 ns of delay
 xslowp1 slow smpb lowp avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, holds off avdd in power-down
 xslowp2 lowp avss avdd avdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current limit, hvt for power-down leakage
-xlaten late slow avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 4 um xmc1 in about 30 ps (delay table) and loads slow against coupling
-xlatep late slow avdd avdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for equal edges, hvt as the kit's cells
+xlaten late slow avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the 8 um xmc1 off in about 60 ps (delay table) and loads slow against coupling
+xlatep late slow avdd avdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the nmos, holds late within 10 mV of avdd against slow's rising edge; hvt as the kit's cells
 
 .ends bootstrap_switch
