@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/guasar.toml
 
-.PHONY: all tables netlists test adc-tt signoff clean
+.PHONY: all tables netlists test adc-tt signoff crossings clean
 
 all: tables netlists cosim
 
@@ -23,6 +23,14 @@ adc-tt: cosim
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the range crossings, outside CI
+CROSSINGS := ff_hot_low,ss_cold_high,ss_hot,ss_passives_low,ff_passives_high
+JOBS ?= 4
+
+crossings: all
+	signoff sim crossings/guasar.toml comparator dac_driver vcm_loop powerdown bootstrap \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/guasar
 
 clean:
 	rm -rf build
