@@ -89,11 +89,31 @@ deck estimates 165 uV rms at the input at tt, 234 uV with the auto-zero sample (
 Top plates during an evaluation
 -------------------------------
 
-The adc bench's settling_lsb, the largest move of the top-plate difference from the start to the end of an
-evaluation, rose from 0.051 LSB at tt with the first comparator to 0.181 LSB with the second (0.169 at ss_cold,
-0.120 at ff_hot), above the plan's 0.15 LSB line for settling. The DAC has settled by then with either comparator,
-so the move is most likely the latch's kick reaching the top plates back through both stages' gate-drain
-capacitance after the decision. This cause has not been isolated by a run. The six codes are exact at every corner.
+The adc bench's settling_lsb, then read from the clock edge that starts an evaluation to 1 ns before its end,
+rose from 0.051 LSB at tt with the first comparator to 0.181 LSB with the second (0.169 at ss_cold, 0.120 at
+ff_hot), above the plan's 0.15 LSB line for settling. The design notes of that landing blamed the latch's kick
+reaching the top plates through both stages. A hand estimate of that path gives about 1 uV of lasting charge,
+so the cause was looked for with a run.
+
+The adc deck was run at tt with reltol = 1e-4 and the stage outputs, vcm, vref, both plates and all 32 bottom
+plates saved (the comparator of that landing, a debugging copy of the deck outside the project). The tighter
+tolerance gave the same 0.195 LSB, so it is no artefact of the default tolerance. The worst evaluations were the
+first and second decisions of the full-scale conversions. In each, the top plate on the side near ground (where
+its isolation switch conducts well) jumped by about 0.5 mV within 0.1 ns of the clock edge, and all 16 bottom
+plates of that side jumped with it. Both came back within about 0.3 ns, which is the drivers' on-resistance
+against the bottom plates' own parasitic capacitance. The latch's edge moves the stage outputs by 0.1 to 0.3 V,
+which couples back through the second and first stages onto the preamplifier's gates (7 to 20 mV) and through
+the isolation switch onto the top plate. For a fraction of a nanosecond the plate sees only the small capacitance
+of its bottom plates, because the drivers have not yet restored them, so a charge of a fraction of a
+femtocoulomb moves it by half a millivolt. The charge that stays, spread over 34 pF, is a few microvolts, as the
+hand estimate said. The reading instant sat exactly on that spike. Read 1 ns before the edge, the same record
+gives 0.036 LSB, the slow drift of the first decision while the preamplifier's input charge settles after the
+isolation switches close. The DAC, vref and vcm had settled (vref and vcm moved by less than 0.1 mV during any
+evaluation).
+
+settling_lsb is now read from 1 ns before the evaluation edge, the residue that the latch resolves, to 1 ns
+before the evaluation ends. The kick itself is measured on the comparator alone (top_move_mv in the comparator
+bench).
 
 Co-simulation library
 ---------------------
