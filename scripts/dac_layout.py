@@ -76,11 +76,16 @@ def active(cell, grid):
     right, bottom = centre(SIDE - 1, SIDE - 1)
     box(cell, MET4, left - HALF, bottom - HALF, right + HALF, top + HALF)
 
-    # tracks from the array down to the buses
+    # tracks from the buses up to the last unit of their group in the column; short tracks keep the
+    # coupling between bottom plates down
     for column in range(SIDE):
         for group in GROUPS:
+            rows = [row for row in range(SIDE) if grid[row, column] == group]
+            if not rows:
+                continue
             x = track_x(column, group)
-            box(cell, MET1, x - TRACK / 2, bus_y(group) - 0.2, x + TRACK / 2, top + HALF)
+            _, end = centre(min(rows), column)
+            box(cell, MET1, x - TRACK / 2, bus_y(group) - 0.2, x + TRACK / 2, end + 3.2)
             square(cell, VIA1, x, bus_y(group), 0.15)
 
 
