@@ -109,3 +109,89 @@ adc bench run time
 With a 0.5 ns print step the adc bench took 12.5 minutes of CPU at tt. At 2 ns it took 8.3 minutes with the
 same codes within 1 LSB, and the step stays at 2 ns. These two runs used a temporary stand-in comparator that was
 never part of the project. With the first comparator the adc bench took 6.9 minutes of CPU at tt, and 6.0 with the second.
+
+Drawn capacitor array
+---------------------
+
+One side's array, dac_array, is drawn by scripts/dac_layout.py with gdstk. It takes its placement from
+scripts/dac_array.py, which types out circuits/dac_array.spice from the same table, so the drawing and the
+schematic always agree on which unit belongs to which group. ``make layout`` writes build/layout/dac_array.gds.
+The cell measures 179.6 x 197.1 um.
+
+The 256 units of cap_mim_m3_1 (8 x 8 um) sit on a 10 um pitch in a 16 x 16 core, inside a ring of 68 dummies whose
+plates are both on avss. The capm plate of each unit is its top plate. The metal3 bottom plate reaches 0.6 um past
+the capm on the right, where two via2 join it to a metal2 sheet on the unit's own net. Each sheet also covers the
+gaps to the right of and above its unit, and the 0.3 um slits between sheets lie under bottom plates. One via1 joins
+the sheet to its group's metal1 track. Every column has a track for each group that has a unit in it, running from
+the group's metal2 bus below the ring up to the group's last unit in the column. One metal4 plate over the core
+joins the top plates through four via3 on each capm, and a metal4 strap runs down the gap left of the first column
+to the top pin. The dummies' bottom plates are joined in metal3 around the ring, and a substrate tap under the avss
+pin ties the substrate to avss.
+
+.. figure:: dac_layout.png
+
+   Units coloured by group, dummies dark, the metal4 plate outlined (drawn by ``python3 scripts/dac_layout.py
+   --png doc/dac_layout.png``).
+
+Every port is labelled on metal at the bottom edge, in the schematic's order from left to right:
+
+======== ======== ==========================
+Port     Layer    x at the bottom edge (um)
+======== ======== ==========================
+top      metal4   10.6
+h1 to l8 metal3   21 to 171, 10 um apart
+avss     metal3   175
+======== ======== ==========================
+
+Results
+~~~~~~~
+
+All figures are from the extracted layout. Magic's capacitances do not change with the corner, so
+``top_parasitic`` is the same at tt, ss_cold and ff_hot. The mismatch is the kit's, 0.47% over the square root of
+the area, so 0.059% for one unit.
+
+======================================================= ======================= ==========================================================
+Figure                                                  Value                   Run
+======================================================= ======================= ==========================================================
+Magic DRC (full rules) and the kit's KLayout deck       no violation            ``signoff run signoff/dac_array.toml -j 2 --out build/signoff/lay-run``
+LVS against circuits/dac_array.spice                    324 devices, 18 ports   same run
+top plate to avss (``top_parasitic``, limit 30 fF)      23.9 fF                 same run, dac_parasitic bench, each corner
+top plate to all bottom plates                          35.96 pF (tt)           same run, dac_parasitic bench (40.76 pF ss_cold, 31.52 pF ff_hot)
+wiring capacitance in the extraction                    5.38 pF                 same run (top to bottom plates 1.95 pF, between bottom plates 2.35 pF, bottom plates to avss 1.05 pF)
+worst DNL of the converter (``dac_dnl``, limit 0.5 LSB) 0.108 LSB at 3 sigma    same run, dac_mismatch bench, 30 samples at tt (mean 0.085, sigma 0.0077)
+worst INL of the converter                              0.117 LSB               same run, largest of the 30 samples (mean 0.105)
+largest group error                                     0.031 LSB (h1)          same run, largest of the 30 samples (h1 mean 0.024, sigma 0.0038)
+======================================================= ======================= ==========================================================
+
+The dac_mismatch bench holds both sides' arrays, each unit with its own mismatch draw, and reads each group's
+capacitance as the ac current into its held top plate. guasar/dac_linearity.py runs the conversion sequence on
+these capacitances over a sweep of 256 points an LSB and reads DNL and INL from the code edges, against the line
+through the end edges. Magic counts the metal4 plate over each capm as overlap with the metal3 below it, about
+7.6 fF a unit, so the extracted array is 5.6% larger than 256 units. The extra is nearly the same on every unit,
+and so it sets no ratio error, but every whole-macro bench now carries it on the drivers and on vref.
+
+Whole macro with the extracted arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/guasar.toml gives dac_array its layout, so every whole-macro bench simulates Magic's extraction
+(capacitance only) in place of the schematic array. Each top plate keeps 4 fF of estimated wire load for the route
+from the array's pin to the sampling switch and comparator. At tt the adc bench
+(``signoff sim signoff/guasar.toml adc --corner tt -j 1``) gives the six codes exact, cm_shift 1.49 mV,
+settling_lsb 0.080, wake_us 1.625, avdd 79.6 uA and vref 21.2 uA, against 17.9 uA of vref current on the
+schematic array. The powerdown bench at tt gives 0.0054 uA. The other corners have not been run on the extracted
+arrays.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first drawing joined the top plates with a mesh of 1.2 um metal4 lines, and its extraction held 151 fF from
+  the top plate to avss. Magic gives every metal4 edge about 15 aF/um of fringe to the substrate even where metal3
+  lies below, and the mesh had about 10 mm of edge. One metal4 plate over the whole core has only its outline as
+  edge, and the dac_parasitic bench then gave 23.2 fF at tt.
+- The strap to the top pin joins the plate, so Magic treats it as wide metal4, and it stood 0.4 um from a dummy's
+  metal4 pad (Magic met4.5b, KLayout m4.5ab). Moving it right left a 0.1 um notch between strap and plate (met4.2).
+  The strap now lies against the plate's edge.
+- With a metal1 track for every group along the full height of every column, the extraction held 7.5 pF between
+  bottom plates and 10.6 pF of wiring in all. Each track now ends at the last unit of its group in the column, and
+  columns without a unit of the group have no track. The coupling between bottom plates fell to 2.35 pF and the
+  wiring to 5.38 pF.
