@@ -175,11 +175,20 @@ Whole macro with the extracted arrays
 
 signoff/guasar.toml gives dac_array its layout, so every whole-macro bench simulates Magic's extraction
 (capacitance only) in place of the schematic array. Each top plate keeps 4 fF of estimated wire load for the route
-from the array's pin to the sampling switch and comparator. At tt the adc bench
-(``signoff sim signoff/guasar.toml adc --corner tt -j 1``) gives the six codes exact, cm_shift 1.49 mV,
-settling_lsb 0.080, wake_us 1.625, avdd 79.6 uA and vref 21.2 uA, against 17.9 uA of vref current on the
-schematic array. The powerdown bench at tt gives 0.0054 uA. The other corners have not been run on the extracted
-arrays.
+from the array's pin to the sampling switch and comparator. The adc bench on the extracted arrays
+(``signoff sim signoff/guasar.toml adc --corner CORNER -j 1``, one run a corner) gives:
+
+========== ========== =========== ============= ======= ========== ==========
+Corner     code error cm_shift    settling_lsb  wake_us avdd       vref
+========== ========== =========== ============= ======= ========== ==========
+tt         0 LSB      1.49 mV     0.080         1.625   79.6 uA    21.2 uA
+ss_cold    0 LSB      1.62 mV     0.110         1.625   77.0 uA    22.6 uA
+ff_hot     0 LSB      2.12 mV     0.063         1.625   81.9 uA    20.0 uA
+========== ========== =========== ============= ======= ========== ==========
+
+On the schematic array the vref current was 17.9 uA at tt. The rest comes from the extracted coupling between
+bottom plates and from the metal4 overlap above. The powerdown bench at tt
+(``signoff sim signoff/guasar.toml powerdown --corner tt -j 1``) gives 0.0054 uA.
 
 Failures met
 ~~~~~~~~~~~~
