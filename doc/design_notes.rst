@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each failure met while designing the first cut is kept here with its cause and its fix. Figures come from ngspice
-runs of the schematics (never from a layout, which does not exist yet) and name the bench and corner that gave them.
+Each failure met while designing the converter is kept here with its cause and its fix. Figures come from ngspice
+runs and name the bench and corner that gave them. Until the section on the drawn capacitor array, they come from
+the schematics with estimated wire loads. From there on, whole-macro figures come from the schematics with the
+extracted capacitor array.
 
 Power-down leakage of the drivers and bootstrap switches
 --------------------------------------------------------
@@ -114,6 +116,20 @@ evaluation).
 settling_lsb is now read from 1 ns before the evaluation edge, the residue that the latch resolves, to 1 ns
 before the evaluation ends. The kick itself is measured on the comparator alone (top_move_mv in the comparator
 bench).
+
+Wake-up wait
+------------
+
+The sequencer first waited 8 cycles after the synchroniser, so the first code came 26 cycles (1.625 us) after
+release at every corner, over the 1.5 us stretch target. A debugging copy of the adc deck was run at ss_cold
+with vbp, vcm, the comparator's stage outputs and the top plates saved from release (schematic array, the second
+comparator). vbp was within 2 mV of its final level 47 ns after release. vcm overshot to 0.73 V at 400 ns and was
+within 2.5 mV at 800 ns. The comparator's stored levels were equal on both sides at the end of the first auto-zero,
+so its stages need nothing beyond the auto-zero phase itself. vcm sets the wait, because a vcm error e moves the
+common mode by e/2 at step 2. With a wait of 5 cycles the first step 2 comes 12.5 to 13.5 cycles (0.78 to
+0.84 us) after release, depending on where release falls in the clock cycle. In that run vcm was 2.2 mV high at
+the first step 2 and the common mode moved by 2.74 mV at the second evaluation, against 2.06 mV in the next
+conversion. The wait is now 5 cycles and the first code comes 23 cycles (1.4375 us) after release.
 
 Co-simulation library
 ---------------------

@@ -20,6 +20,8 @@ module sequencer (
     output logic [8:1] g_n_l
 );
 
+  // vcm is within 2.5 mV of its final level 0.8 us after release at ss_cold, and
+  // the first conversion's step 2 comes 12.5 to 13.5 cycles after release
   localparam int WAKE_CYCLES = 5;
 
   logic        meta;
