@@ -34,6 +34,8 @@ JOBS ?= 4
 crossings: all
 	signoff sim crossings/guasar.toml comparator dac_driver vcm_loop powerdown bootstrap \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/guasar
+	signoff sim crossings/dac_array.toml dac_parasitic \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/dac_array
 
 clean:
 	rm -rf build
