@@ -37,8 +37,9 @@ xcl3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 xcl4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 
 * Trapezoidal integration rings for a few picoseconds after the buffer's fast edges and puts false
-* spikes of 0.15 V on the inverter nodes, so the deck integrates with gear.
-.option method=gear
+* spikes of 0.15 V on the inverter nodes, so the deck integrates with gear. At the default reltol, gear
+* stepped over the edge kicks and read the worst terminal voltage 23 mV low at ff_hot, so reltol is 1e-4.
+.option method=gear reltol=1e-4
 .tran 0.1n 6.2u
 
 .control
