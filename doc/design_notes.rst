@@ -138,10 +138,47 @@ the gate pushed cbot and ctrl 0.22 V below avss. xmc1 is now driven by a delayed
 A plain weak inverter in that path was itself kicked 0.3 to 0.5 V beyond the rails by the edges of smpb, so
 the delay comes from current-limiting devices at the rails with minimum-size input devices at the output.
 
-The bootstrap bench integrates with gear. With ngspice's default trapezoidal rule the inverter nodes rang by
-about 0.15 V for a few picoseconds after each fast edge of the kit buffer, which read as false stress.
+With these changes the bootstrap bench gave 1.862 V at tt, 1.918 V at ss_cold and 1.963 V at ff_hot, the
+last from xmc1 gate to drain at the start of tracking after a full-scale step, where cbot still dipped below
+avss. With a longer delay (current limiters of W = 0.42 um, L = 1 um) the spread fell to 0.22 LSB, but the
+limiters' inner nodes left the rails and the stress was 1.989 V. The adc bench at ff_hot gave every code exact
+and 1.9635 V, from xmxs drain to source (ctrl against cbot) in the p-side switch at 6.94 us. An earlier form
+of the same change (xmo1 at 10 um and a shorter delay chain) gave 2.034 V at ff_hot, from the delay chain,
+and 1.929 V at ss_cold, from xmo1.
 
-Results on the schematic:
+The second switch aimed at xms, which saw 1.95 V gate to source at the start of tracking. While the plate
+charged from a full-scale step, xms carried a few mA, and its drop added to a boost of nearly the whole avdd.
+The boost capacitor became 16 x 16 um (0.55 pF, a boost of about 0.85 avdd), xms grew to 24 um to keep its
+on-resistance, xmc1 to 8 um and xlatep to 8 um. The adc bench at ff_hot still gave 1.9641 V, from xmxs drain
+to source in the n-side switch at a track start (1.751 us), and the bootstrap bench gave 1.936 V at ff_hot.
+Every node that rests on a rail was kicked past it by the fast edges of smp and smpb (about 16 V/ns from the
+kit buffer). In the bootstrap bench at ff_hot:
+
+- ctrl rose 36 mV over avdd at the start of tracking (65 mV in the adc bench) through the channel of xmx1 and
+  the overlap of xmxs, while cbot sat at avss, so xmxs and xmxg saw ctrl against cbot.
+- lowp rose 36 mV over avdd at the release, coupled from smpb through xslowp1 and held only by the 1 um
+  limiter.
+- cbot fell 21 mV below avss at the start of tracking, while xmp drew the gate's charge from ctop and xmc1
+  still held the bottom plate.
+- smpb rose 27 mV over avdd through the inverter's own Miller capacitance.
+
+The bootstrap bench integrates with gear. With ngspice's default trapezoidal rule the inverter nodes rang by
+about 0.15 V for a few picoseconds after each fast edge of the kit buffer, which read as false stress. At the
+default reltol, gear also stepped over the short kicks at the edges. With the second switch the bench gave
+1.936 V at ff_hot at the default reltol, 1.959 V with gear at reltol = 1e-4 and 1.957 V with the trapezoidal
+rule at reltol = 1e-4, so the earlier bootstrap bench figures read up to 23 mV low. The bench now runs gear at
+reltol = 1e-4.
+
+The third switch slows the edges instead of stiffening the nodes. The smp port carries 50 fF (a 5 x 5 um
+MIM capacitor), which takes the kicks on ctrl and smpb down to 22 and 17 mV in the bootstrap bench at
+ff_hot, and to about 10 mV in the adc bench, where one kit buffer drives both switches. xmp is 1 um, so the
+gate charges in about 1 ns and cbot dips only 10 mV below avss at the start of tracking. The limiters of the
+delay chain are 3 um wide, which holds lown and lowp near the rails, and a 4 x 4 um capacitor on slow restores
+the delay. late falls 0.94 ns after smp at ff_hot and 2.5 ns at ss_cold, after the
+gate has turned xmin on, and rises 0.32 ns after the release at ff_hot and 0.75 ns at ss_cold, after the gate
+has fallen. The release is about 60 ps later at ss_cold and unchanged at ff_hot.
+
+Results on the schematic, bootstrap bench (gear, reltol = 1e-4):
 
 .. list-table::
    :header-rows: 1
@@ -150,34 +187,65 @@ Results on the schematic:
      - tt
      - ss_cold
      - ff_hot
-   * - stress_v (V), bootstrap bench
-     - 1.862
-     - 1.918
-     - 1.963
-   * - ron_ohm, 15 ns into tracking (ohm), bootstrap bench
-     - 46.1
-     - 44.9
-     - 50.0
-   * - release_ns, smp at half supply to gate 0.3 V above vout, bootstrap bench
-     - 0.36
-     - 0.35
-     - 0.37
-   * - sampled_error_lsb / error_spread_lsb, bootstrap bench
-     - 0.46 / 0.20
-     - 0.31 / 0.06
-     - 0.72 / 0.45
+   * - stress_v (V)
+     - 1.822
+     - 1.863
+     - 1.922
+   * - ron_ohm, 15 ns into tracking (ohm)
+     - 41.5
+     - 41.4
+     - 44.2
+   * - release_ns, smp at half supply to gate 0.3 V above vout
+     - 0.38
+     - 0.41
+     - 0.38
+   * - sampled_error_lsb / error_spread_lsb
+     - 0.40 / 0.10
+     - 0.32 / 0.05
+     - 0.50 / 0.18
 
-The bootstrap bench's ff_hot stress of 1.963 V is xmc1's gate to drain at the start of tracking after a
-full-scale step, where cbot still dips below avss, and it misses 1.95 V. With a longer delay (current
-limiters of W = 0.42 um, L = 1 um) the spread fell to 0.22 LSB but the limiters' inner nodes left the rails
-and the stress was 1.989 V. At ff_hot xms also sees 1.95 V gate to source at the start of tracking after a
-full-scale step, because its source follows the top plate from the old sample while its gate is already
-boosted above the input node. Neither is settled yet.
+Results on the schematic, adc bench (every code equals its ideal code: 25, 205, 410, 563, 767 and 998):
 
-The adc bench with this switch at ff_hot gives every code exact (code_error_lsb 0), wake_us 1.625,
-cm_shift_mv 1.49, settling_lsb 0.120 and switch_stress_v 1.9635 V, which misses the switch_stress row. The
-worst pair is no longer xmo1 but xmxs drain to source (ctrl against cbot) in the p-side switch at 6.94 us.
-With the first change alone (xmo1 at 10 um, xmo2 at 2 um and L = 0.5 um, a shorter delay chain) the adc
-bench gave 2.034 V at ff_hot, from the delay chain, and 1.929 V at ss_cold, from xmo1. These adc runs
-use ngspice's default trapezoidal integration, whose ringing on the switch's small nodes has not been
-separated from the real excursions.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code_error_lsb
+     - 0
+     - 0
+     - 0
+   * - wake_us
+     - 1.4377
+     - 1.4378
+     - 1.4376
+   * - cm_shift_mv
+     - 1.2057
+     - 2.1482
+     - 1.8866
+   * - settling_lsb
+     - 0.0360
+     - 0.0259
+     - 0.0400
+   * - switch_stress_v (V)
+     - 1.8209
+     - 1.8190
+     - 1.9157
+   * - iavg_analog_ua
+     - 97.970
+     - 96.775
+     - 99.248
+
+The worst pair at ff_hot is the gate of the p-side switch against avdd and ctop (xmc2 gate to source, the
+same on xmo1 and xmp) at 6.158 us, during a conversion, where a DAC step couples through xms into the held
+gate and takes it 16 mV below avss. At ss_cold it is xmo1 drain to source in the n-side switch at a release
+(1.064 us), and at tt xlatep drain to source in the p-side switch at a release (7.064 us).
+
+The adc bench keeps ngspice's default trapezoidal rule. Run with gear at reltol = 1e-4 at ff_hot, it gave the
+same 1.9157 V from the same pair (xmc2 gate to source, in the n-side switch at 1.158 us), and every excursion
+of a switch node beyond the rails within 1 mV of the trapezoidal run. Steps of alternating sign, the mark of
+trapezoidal ringing, appear only at the release and stay under 20 mV on nodes that fall by 0.3 V there. The
+gear run took 24.5 minutes of CPU against 10.0 minutes for the trapezoidal one.
+
