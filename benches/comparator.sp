@@ -1,7 +1,9 @@
-guasar comparator: offset through the auto-zero cycle, decision time, kickback, input capacitance, current
+guasar comparator: offset through the auto-zero cycle, decision time, recovery, kickback, input capacitance, current
 
 .param tclk = 62.5n
 .param tframe = {16*tclk}
+.param duty = 0.5
+.param filtered = 0
 
 * supplies, the comparator alone on vavdd
 vavdd avdd 0 {vdd}
@@ -19,7 +21,7 @@ xcmdec1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcmdec2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * controls, one frame from cycle 15 rising
-vclks clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vclks clks 0 pulse(0 {vdd} 0 1n 1n {duty*tclk - 1n} {tclk})
 vcmpens cmpens 0 pulse(0 {vdd} {5.75*tclk} 1n 1n {10*tclk - 1n} {tframe})
 vazs azs 0 pulse({vdd} 0 {4.5*tclk} 1n 1n {11.5*tclk - 1n} {tframe})
 visos isos 0 pulse(0 {vdd} {5.5*tclk} 1n 1n {10.5*tclk - 1n} {tframe})
@@ -39,21 +41,29 @@ va pa 0 0
 vb pb 0 0
 vc pc 0 0
 vgate g 0 pulse(0 1 {5*tclk + 5n} 1n 1n {11*tclk} {tframe})
-vcount count 0 pwl(0 0 {6.5*tclk+3n} 0 {6.5*tclk+4n} 1 {7.5*tclk+3n} 1 {7.5*tclk+4n} 2 {8.5*tclk+3n} 2 {8.5*tclk+4n} 3
-+ {9.5*tclk+3n} 3 {9.5*tclk+4n} 4 {10.5*tclk+3n} 4 {10.5*tclk+4n} 5 {11.5*tclk+3n} 5 {11.5*tclk+4n} 6
-+ {12.5*tclk+3n} 6 {12.5*tclk+4n} 7 {13.5*tclk+3n} 7 {13.5*tclk+4n} 8 {14.5*tclk+3n} 8 {14.5*tclk+4n} 9
+vcount count 0 pwl(0 0 {(6+duty)*tclk+3n} 0 {(6+duty)*tclk+4n} 1 {(7+duty)*tclk+3n} 1 {(7+duty)*tclk+4n} 2 {(8+duty)*tclk+3n} 2 {(8+duty)*tclk+4n} 3
++ {(9+duty)*tclk+3n} 3 {(9+duty)*tclk+4n} 4 {(10+duty)*tclk+3n} 4 {(10+duty)*tclk+4n} 5 {(11+duty)*tclk+3n} 5 {(11+duty)*tclk+4n} 6
++ {(12+duty)*tclk+3n} 6 {(12+duty)*tclk+4n} 7 {(13+duty)*tclk+3n} 7 {(13+duty)*tclk+4n} 8 {(14+duty)*tclk+3n} 8 {(14+duty)*tclk+4n} 9
 + {15.75*tclk} 9 {15.75*tclk+1n} 0 {tframe} 0) r=0
-vsign sign 0 pwl(0 1 {6.5*tclk+3n} 1 {6.5*tclk+4n} -1 {7.5*tclk+3n} -1 {7.5*tclk+4n} 1 {8.5*tclk+3n} 1 {8.5*tclk+4n} -1
-+ {9.5*tclk+3n} -1 {9.5*tclk+4n} 1 {10.5*tclk+3n} 1 {10.5*tclk+4n} -1 {11.5*tclk+3n} -1 {11.5*tclk+4n} 1
-+ {12.5*tclk+3n} 1 {12.5*tclk+4n} -1 {13.5*tclk+3n} -1 {13.5*tclk+4n} 1 {14.5*tclk+3n} 1 {14.5*tclk+4n} -1
+vsign sign 0 pwl(0 1 {(6+duty)*tclk+3n} 1 {(6+duty)*tclk+4n} -1 {(7+duty)*tclk+3n} -1 {(7+duty)*tclk+4n} 1 {(8+duty)*tclk+3n} 1 {(8+duty)*tclk+4n} -1
++ {(9+duty)*tclk+3n} -1 {(9+duty)*tclk+4n} 1 {(10+duty)*tclk+3n} 1 {(10+duty)*tclk+4n} -1 {(11+duty)*tclk+3n} -1 {(11+duty)*tclk+4n} 1
++ {(12+duty)*tclk+3n} 1 {(12+duty)*tclk+4n} -1 {(13+duty)*tclk+3n} -1 {(13+duty)*tclk+4n} 1 {(14+duty)*tclk+3n} 1 {(14+duty)*tclk+4n} -1
 + {15.75*tclk} -1 {15.75*tclk+1n} 1 {tframe} 1) r=0
 vframe frame 0 pwl(0 0 {tframe + 100n} 0 {tframe + 101n} 10)
 bdiff diff 0 v = v(g) * (v(pa) + v(pb) * (v(count) + v(frame)) + v(pc) * v(sign))
 
-* 20 mV step on the p side after the last decision, for the input capacitance
-vstep step 0 pulse(0 20m {15.5*tclk + 6n} 1n 1n {tclk} {tframe})
-bbotp botp 0 v = {vref/2} + 0.5 * v(diff) + v(step)
-bbotn botn 0 v = {vref/2} - 0.5 * v(diff)
+* dac settling for the recovery frame
+* A resistor in series with the bottom plates would settle in picoseconds, because the top plates
+* float. The drive itself goes through 74 ohm on 34 pF instead, so the top plates settle in 2.5 ns.
+rsettle diff settled 74
+csettle settled 0 34p
+vfiltered select 0 {filtered}
+bdrive drive 0 v = v(select) * v(settled) + (1 - v(select)) * v(diff)
+
+* 20 mV step on the p side once the last equalisation has ended, for the input capacitance
+vstep step 0 pulse(0 20m {15.5*tclk + 14n} 1n 1n {tclk} {tframe})
+bbotp botp 0 v = {vref/2} + 0.5 * v(drive) + v(step)
+bbotn botn 0 v = {vref/2} - 0.5 * v(drive)
 
 * top plates, 34 pF a side, sampled at vcm through a kit switch
 xcp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
@@ -188,6 +198,42 @@ if good eq 1
   echo "decision_ns = $&decision"
 end
 
+* largest move of the top-plate difference within an evaluation, up to 1 ns before its end
+let largest = 0
+let found = 1
+let index = 1
+while index le 10
+  let edge = -1
+  let fall = -1
+  meas tran edge when v(clkc) = $half rise=$&index
+  meas tran fall when v(clkc) = $half fall=$&index
+  if edge lt 0 or fall lt edge
+    let found = 0
+  else
+    let stop = fall - 1e-9
+    let first = 10
+    let highest = -10
+    let lowest = 10
+    meas tran first find v(top) at=$&edge
+    meas tran highest max v(top) from=$&edge to=$&stop
+    meas tran lowest min v(top) from=$&edge to=$&stop
+    if first gt 9 or highest lt -9 or lowest gt 9
+      let found = 0
+    end
+    if highest - first gt largest
+      let largest = highest - first
+    end
+    if first - lowest gt largest
+      let largest = first - lowest
+    end
+  end
+  let index = index + 1
+end
+if found eq 1
+  let move = 1000 * largest
+  echo "top_move_mv = $&move"
+end
+
 * common mode of the top plates at evaluation, against its value as isolation closes
 let reference = -1
 let highest = -1
@@ -207,8 +253,8 @@ end
 let charge = 0
 let before = -1
 let after = -1
-meas tran charge integ i(vsense) from=974n to=998n
-meas tran before find v(inp) at=974n
+meas tran charge integ i(vsense) from=982n to=998n
+meas tran before find v(inp) at=982n
 meas tran after find v(inp) at=998n
 if before gt 0 and after gt before
   let cin = 1e15 * charge / (after - before)
@@ -221,6 +267,47 @@ meas tran supply avg i(vavdd) from=0 to=1u
 if supply lt 1
   let iavg = -1e6 * supply
   echo "iavg_ua = $&iavg"
+end
+
+* recovery frame: odd decisions at -256 lsb, even ones at +0.5 lsb, dac settling, clock high
+* for 55% of the cycle
+alterparam duty = 0.55
+alterparam filtered = 1
+reset
+let base = $trip - 255.5 * $halflsb
+let swing = -256.5 * $halflsb
+set base = "$&base"
+set swing = "$&swing"
+alter va dc = $base
+alter vb dc = 0
+alter vc dc = $swing
+tran 0.2n 1u
+let errors = 0
+let found = 1
+let index = 1
+while index le 10
+  let edge = -1
+  meas tran edge when v(clkc) = $half rise=$&index
+  if edge lt 0
+    let found = 0
+  else
+    let settled = edge + 0.55 * period - 2e-9
+    let outpend = -1
+    meas tran outpend find v(outp) at=$&settled
+    if outpend lt -0.5
+      let found = 0
+    end
+    if index - 2 * floor(index / 2) eq 0
+      let wrong = outpend lt $half
+    else
+      let wrong = outpend gt $half
+    end
+    let errors = errors + wrong
+  end
+  let index = index + 1
+end
+if found eq 1
+  echo "recovery_errors = $&errors"
 end
 .endc
 
