@@ -13,7 +13,7 @@ The first powerdown run at ff_hot gave 8.59 uA against the 2 uA limit. The drive
 switches 0.25 uA. The logic PMOS devices of the drivers were minimum-length pfet_01v8, which leak about 40 nA per um
 of width at ff and 85 C, and the bootstrap switch's gate PMOS leaked the same way across its gate node. The logic
 PMOS devices of both blocks are now pfet_01v8_hvt, as in the kit's standard cells. The weight-64 driver's leakage fell
-from 387 nA to 0.2 nA. With the second comparator (below) the powerdown bench gives 0.021 uA at ff_hot.
+from 387 nA to 0.2 nA. With the third comparator (below) the powerdown bench gives 0.021 uA at ff_hot.
 
 The driver's delay inverters keep pfet_01v8 at L = 0.5 um. At W = 0.42 um and L = 0.5 um the hvt model falls in a
 BSIM bin whose Dsub and Pclm turn negative at ss and -40 C, and ngspice stops with a fatal error.
@@ -134,8 +134,9 @@ ff_hot   25    205    410    563    767    998    2.15          0.033
 =======  ====  =====  =====  =====  =====  =====  ============  =============
 
 The fifth input is the +255.5 LSB case, and its code (767) needs the recovery that the comparator bench's frame
-checks. The settling figure fell from 0.169 LSB at ss_cold and 0.120 LSB at ff_hot with the second comparator,
-which has not been explained by a run.
+checks. These runs still read settling_lsb at the clock edge. It fell from 0.169 LSB at ss_cold and 0.120 LSB at
+ff_hot with the second comparator, whose latch kicked the stage outputs back onto the top plates at the edge (next
+section). Why the present latch gives a smaller spike there was not traced by a run.
 
 Failures met
 ~~~~~~~~~~~~
