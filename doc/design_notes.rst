@@ -240,6 +240,12 @@ common mode by e/2 at step 2. With a wait of 5 cycles the first step 2 comes 12.
 the first step 2 and the common mode moved by 2.74 mV at the second evaluation, against 2.06 mV in the next
 conversion. The wait is now 5 cycles and the first code comes 23 cycles (1.4375 us) after release.
 
+A second debugging run at ss_cold released pd 0.5 ns before a clock edge, the earliest case, with the circuits of
+this release and the extracted array. The first step 2 came 782 ns after release, the codes were exact, the first
+code came 1.376 us after release, and the first conversion's common mode moved by 2.59 mV (2.20 mV with the
+bench's release just after an edge, 1.73 mV in later conversions), against the 5 mV row. vcm is therefore not
+within the plan's 2 mV at the first step 2, and the common-mode row carries that error.
+
 Co-simulation library
 ---------------------
 
@@ -254,6 +260,13 @@ adc bench run time
 With a 0.5 ns print step the adc bench took 12.5 minutes of CPU at tt. At 2 ns it took 8.3 minutes with the
 same codes within 1 LSB, and the step stays at 2 ns. These two runs used a temporary stand-in comparator that was
 never part of the project. With the first comparator the adc bench took 6.9 minutes of CPU at tt, and 6.0 with the second.
+
+With the extracted array, the second comparator and the second switch, one run at tt took 10.0 minutes. With the
+third comparator and the third switch the three corners took 18.8 (tt), 18.0 (ss_cold) and 22.3 minutes (ff_hot),
+run side by side with up to four other simulations on the machine. A debugging copy of the deck cut at 2.4 us ran
+344 s with the second comparator and 375 s with the third at ff_hot, side by side: the third comparator takes 14%
+more time points (5144 against 4512, of which 1089 against 871 rejected), and the rest of the rise is the load on
+the machine, which was not isolated.
 
 Bootstrap switch terminal voltages
 ----------------------------------

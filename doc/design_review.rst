@@ -99,24 +99,119 @@ Second review
      - vcm_loop bench over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot (vcm_error_mismatch row of
        the project). At tt the schematic gives 3.99 mV at 3 sigma, mean included.
 
-Changes after the plan
-----------------------
+Review of the comparator change
+-------------------------------
 
-The comparator's latch differs from the plan. The plan's PMOS-input latch behind one preamplifier stage missed the
-offset row by a wide margin (see the design notes), so a second stage with its own offset storage now stands between
-the first stage and an NMOS StrongARM latch. The comparator still presents the lvt-PMOS first stage to the top
-plates. This change has not had the independent review that the plan had, and it is listed as open until it does.
+After the first whole-converter landing, the comparator's second stage and NMOS StrongARM latch were reviewed by a
+reviewer who had no part in them, working cases by hand. The review of the landing itself added findings 4 to 6.
+Each fix below is in the design, and each is covered by the run named beside it. Figures come from the schematics
+with the extracted capacitor array, unless the run says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 4 30 8 28 30
 
-   * - Case
+   * - No.
+     - Failing case
      - Severity
      - Fix
      - Test or run
-   * - The plan's latch offset, about 80 mV at its starved common mode, stood behind a gain of 6.
-     - high
-     - Second stage with stored offset, total gain 33 to 92 over the corners, NMOS StrongARM latch.
-     - comparator_offset row; adc bench code_error at every corner.
+   * - 1
+     - Slow recovery after a saturating residue. At ss_cold, vd = -255.5 LSB saturates both stages at decision 1,
+       and decision 2 must resolve +0.5 LSB 27 ns later through three poles, so 256 could read 255.
+     - medium
+     - Both stages' outputs are shorted for 6 to 10 ns after each falling edge of clkc by a pulse made inside the
+       comparator. A hand run of the frame showed the second comparator wrong on every +0.5 LSB decision.
+     - comparator bench recovery frame (odd decisions at -256 LSB, even ones at +0.5 LSB, DAC settling of 2.5 ns,
+       clock high 34.4 ns): comparator_recovery row, 0 wrong decisions at tt, ss_cold and ff_hot and in every
+       mismatch sample. adc bench fifth input at +255.5 LSB: code 767 at every corner.
+   * - 2
+     - The latch was no longer PMOS-input, as the specification's block is.
+     - medium
+     - PMOS StrongARM latch behind a second lvt-PMOS stage with loads to avss and NMOS auto-zero switches, outputs
+       near 0.53 V. The input pair of the latch is a regular pfet_01v8, because an lvt pair left 3.02 mV at
+       3 sigma at ff_hot.
+     - comparator_offset row over 30 samples: 3 sigma 0.86 mV at tt, 0.57 mV at ss_cold, 1.69 mV at ff_hot.
+       decision_ns 9.9 ns at ss_cold (14.3 ns worst over the samples), against 20 ns.
+   * - 3
+     - The stated cause of the 0.18 LSB top-plate move during an evaluation was ruled out by hand.
+     - low
+     - Found with a run at tt, reltol = 1e-4, stage outputs, vcm, vref and all plates saved: a spike of 0.5 mV on
+       one top plate and its bottom plates for about 0.3 ns at the clock edge, from the latch's kick through both
+       stages while the drivers restore the bottom plates, and the measurement read the plates on that spike.
+       settling_lsb now reads the plates 1 ns before the edge. The design notes were corrected.
+     - Debugging run of the adc deck (0.195 LSB at the edge, 0.036 LSB read before it, second comparator).
+       adc bench settling_lsb: 0.030 LSB at tt, 0.020 at ss_cold, 0.035 at ff_hot. comparator bench top_move_mv at most 0.00015 mV.
+   * - 4
+     - The offset row was judged at typical only.
+     - medium
+     - The locked comparator_offset row names tt, ss_cold and ff_hot.
+     - comparator_offset at every corner in CI, figures under finding 2.
+   * - 5
+     - Clock and power-down reached the macro from ideal sources.
+     - low
+     - clk and pd are driven through 50 ohm with 1 ns edges, as the inputs are.
+     - adc and powerdown benches.
+   * - 6
+     - At ff_hot the bootstrap switch's gate pull-down cascode xmo1 saw 2.23 V drain to source for about 30 ps at the
+       end of tracking, over the 1.95 V of the kit's model domain for 1.8 V devices.
+     - low
+     - xmo1 16 um and a slow xmo2 (L = 0.5 um), so the gate falls through xmo1 before its drain is pulled down.
+       Two further attempts removed what was left: a 0.55 pF boost capacitor with a 24 um switch, because the
+       plate's charging current adds to gate to drain at track start, a delayed drive for the capacitor reset, and
+       slower smp edges inside the switch.
+     - switch_stress row, worst drain-source, gate-terminal or body-source voltage of any device in either switch
+       over the adc bench: 1.826 V at tt, 1.820 V at ss_cold, 1.913 V at ff_hot. bootstrap bench stress_v 1.82 V at tt, 1.86 V at ss_cold, 1.92 V at
+       ff_hot (schematic DAC).
+
+Review of the restored comparator, the switch and the wake-up wait
+-----------------------------------------------------------------
+
+Three changes stretched the plan: the comparator's PMOS-input latch behind a second lvt-PMOS stage, with its
+equalisation pulse made inside the block; the bootstrap switch's new devices and sizes; and the wake-up wait of 5
+cycles. A reviewer who had no part in them read the specification, the plan and the changes, worked cases by hand
+and backed some with block bench runs (comparator, bootstrap and powerdown benches at ss_cold and ff_hot). No fault
+was shown in the comparator. The four findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 1
+     - The top plate's parasitic exceeds the plan's 30 fF line. The extracted array gives 23.9 fF, the route about
+       4 fF and the 24 um switch about 19 fF (junction and overlap, by hand), about 48 fF in all. With Ctot of 36,
+       41 and 32 pF this is a gain error of 0.64, 0.57 and 0.73 LSB at 95% of full scale against the 0.5 LSB line,
+       so the inputs at +-0.95 of full scale, placed mid-code, can read one code off.
+     - low
+     - None in this release. The code_error rows hold with 1 LSB to spare. The array alone nearly fills the
+       line, so a smaller total needs a switch drawn with a shared drain and less metal4 edge over the
+       substrate in the array, which belong with the switch's layout.
+     - adc bench: code_error_lsb 1 at tt and ff_hot (24 and 999 against 25 and 998), 0 at ss_cold.
+   * - 2
+     - At ff_hot the held error of one switch varies with its input by 0.177 LSB (-0.32 LSB at 0 V, -0.50 LSB at
+       1.17 V), so the differential error at +-0.95 of full scale is 0.173 LSB, over the plan's 0.15 LSB line for
+       sampling settling and injection. At ss_cold it is 0.05 LSB.
+     - low
+     - None in this release, for the same reason as finding 1: it moves the end codes by a fraction of an LSB and
+       the code_error rows hold.
+     - bootstrap bench error_spread_lsb: 0.098 at tt, 0.051 at ss_cold, 0.177 at ff_hot (schematic).
+   * - 3
+     - With release just before a clock edge, the first step 2 comes 12.5 cycles (0.78 us) after release, where
+       vcm is more than the plan's 2 mV from its final level, and the adc bench only released just after an edge.
+     - low
+     - The cm_shift row, 5 mV, is what vcm's error feeds (e/2 at step 2). A run with the early release was made.
+       The plan's 2 mV line for vcm at the first step 2 no longer holds with a wait of 5 cycles.
+     - Debugging copy of the adc deck at ss_cold with pd released 0.5 ns before a clock edge, so that the first
+       step 2 came 782 ns after release: codes exact, wake_us 1.376, the first conversion's common mode moved by
+       2.59 mV, against 2.20 mV with the bench's release just after an edge and 1.73 mV in later conversions.
+   * - 4
+     - The pending list still gave the wake stretch row as unmet, with the 8-cycle wait.
+     - low
+     - The row was removed from the pending list once wake_us was met at every corner.
+     - adc bench wake_us: 1.4377, 1.4378 and 1.4376 us at tt, ss_cold and ff_hot.
 

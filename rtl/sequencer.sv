@@ -20,8 +20,9 @@ module sequencer (
     output logic [8:1] g_n_l
 );
 
-  // vcm is within 2.5 mV of its final level 0.8 us after release at ss_cold, and
-  // the first conversion's step 2 comes 12.5 to 13.5 cycles after release
+  // The first conversion's step 2 comes 12.5 to 13.5 cycles after release. At
+  // ss_cold vcm is still settling then, and that conversion's common mode moves
+  // by 2.6 mV at worst against 1.7 mV later on.
   localparam int WAKE_CYCLES = 5;
 
   logic        meta;

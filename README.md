@@ -22,43 +22,68 @@ step through vcm, so the comparator's input common mode holds until the last dec
 
 ## Results
 
-Every figure below comes from ngspice on the schematics, with the sequencer's RTL in the loop where the whole
-macro runs. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
-Each figure names the bench that made it, run by `signoff sim signoff/guasar.toml BENCH --corner CORNER` (with
-`--samples 30` for the mismatch rows).
+Every figure below comes from ngspice, with the sequencer's RTL in the loop where the whole macro runs. One side's
+capacitor array is drawn (scripts/dac_layout.py) and every whole-macro bench simulates its extraction (capacitance
+only); the other blocks are schematics with estimated wire loads. Figures marked "extracted DAC" come from those
+whole-macro runs, the others from a block's schematic alone. The model does not exist yet. Each figure names the
+bench that made it, run by `signoff sim signoff/guasar.toml BENCH --corner tt,ss_cold,ff_hot` (with `--samples 30`
+for the mismatch rows), or by `signoff run signoff/dac_array.toml` for the drawn array.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| code_error_tt, code_error | at most 2 LSB | 0 | 0 | 0 | adc |
-| wake_time | at most 2 us | 1.625 | 1.625 | 1.625 | adc |
-| wake_time_stretch (stretch, unmet) | at most 1.5 us | 1.625 | 1.625 | 1.625 | adc |
-| cm_shift (schematic DAC, not yet the extracted one) | at most 5 mV | 1.38 | 1.59 | 2.04 | adc |
-| average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 97.3 | | | adc |
-| powerdown_current | at most 2 uA | | | 0.021 | powerdown |
+| code_error_tt, code_error (extracted DAC) | at most 2 LSB | 1 | 0 | 1 | adc |
+| wake_time (extracted DAC) | at most 2 us | 1.4377 | 1.4378 | 1.4376 | adc |
+| wake_time_stretch (stretch, extracted DAC) | at most 1.5 us | 1.4377 | 1.4378 | 1.4376 | adc |
+| cm_shift (extracted DAC) | at most 5 mV | 1.42 | 2.20 | 1.55 | adc |
+| switch_stress (the project's own row, extracted DAC) | at most 1.95 V | 1.826 | 1.820 | 1.913 | adc |
+| average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 101.8 | | | adc |
+| powerdown_current (extracted DAC) | at most 2 uA | | | 0.021 | powerdown |
 | vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
 | vcm_error_mismatch (the project's own row), 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
-| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.79 | 0.40 | 1.60 | comparator |
+| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.86 | 0.57 | 1.69 | comparator |
+| comparator_recovery (the project's own row), wrong decisions | 0 | 0 | 0 | 0 | comparator |
+| driver_settling (the project's own row) | at most 0.15 LSB | 0.0001 | 0.005 | 0.0001 | dac_driver |
+| top_parasitic (drawn array, extracted) | at most 30 fF | 23.9 | 23.9 | 23.9 | dac_parasitic |
+| dac_dnl (drawn array, extracted), 3 sigma of 30 samples | at most 0.5 LSB | 0.108 | | | dac_mismatch |
 | sndr, sndr_stretch, model_agreement | | not built | | | model |
 | logic_bench, flow_slack, flow_violations, sequencer_leakage | | not built | | | logic, flow |
+
+The drawn array passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/dac_array.toml`.
 
 Other figures of the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| average current from avdd / vref (uA) | 79.5 / 17.9 | 76.8 / 19.3 | 81.8 / 16.7 | adc |
-| top-plate difference moving during an evaluation (LSB) | 0.181 | 0.169 | 0.120 | adc |
-| comparator decision time for 0.5 LSB (ns) | 0.84 | 1.13 | 0.72 | comparator |
-| comparator input capacitance (fF) | 19.7 | 18.5 | 20.8 | comparator |
+| average current from avdd / vref (uA), extracted DAC | 80.6 / 21.2 | 76.1 / 22.6 | 84.6 / 20.0 | adc |
+| top-plate difference moving during an evaluation (LSB), extracted DAC | 0.030 | 0.020 | 0.035 | adc |
+| comparator decision time for 0.5 LSB (ns) | 3.28 | 9.88 | 2.06 | comparator |
+| comparator input capacitance (fF) | 19.7 | 19.2 | 20.7 | comparator |
+| comparator current (uA) | 19.2 | 18.5 | 19.8 | comparator |
+| sampling switch on-resistance (ohm) | 41.5 | 41.4 | 44.2 | bootstrap |
+| array capacitance, one side (pF), extracted | 36.0 | 40.8 | 31.5 | dac_parasitic |
+
+The comparator's input-referred noise is 275 uV rms at tt with the auto-zero sample, an estimate from .noise
+(benches/comparator_noise.sp, run by hand).
+
+![drawn capacitor array](doc/dac_layout.png)
+
+The drawn array of one side: 256 units of 8 x 8 um in a common-centroid placement inside a ring of 68 dummies,
+179.6 x 197.1 um.
 
 ![one conversion](doc/conversion.png)
 
-The plot shows the third conversion of the adc bench at tt on the schematics (input -0.2 of full scale, code 410):
-the top plates, the sampling and comparator clocks, and the bottom plates of the 64-unit capacitors in the high
-and low halves of each side. It was made by scripts/plot_conversion.py from the record that the bench writes.
+The plot shows the third conversion of the adc bench at tt (input -0.2 of full scale, code 410), on the schematics
+with the extracted array: the top plates, the sampling and comparator clocks, and the bottom plates of the 64-unit
+capacitors in the high and low halves of each side. The bottom plates that do not switch are kicked by the top
+plates' step for a few ns while their drivers restore them. It was made by scripts/plot_conversion.py from the
+record that the bench writes.
 
-The adc bench takes about 6.3 minutes at tt and 8.4 at ss_cold on one thread, wall time of a single run. The whole of .ci/run, from a clean clone on 8 cores, took 10 minutes 35 seconds of
-wall time (43 CPU minutes), of which `signoff run` spent 514 s on the benches and 64 s on the planted fault. The list of open items, with the
-best figure of every unmet row, is signoff/pending.
+The adc bench, with the extracted array, took 18.8 minutes of CPU at tt, 18.0 at ss_cold and 22.3 at ff_hot, one
+thread each, run side by side with other simulations on the machine. CI_TIME_SENTENCE
+
+The list of open items, with the best figure of every unmet row, is signoff/pending. Runs at the crossings of the
+supply, temperature and passive ranges are recorded in doc/crossings.rst, the design review in
+doc/design_review.rst and each failure met in doc/design_notes.rst.
 
 ## Use
 
@@ -72,13 +97,20 @@ The tests (measurement code, sequencer bench in Icarus, the d_cosim path in ngsp
 
     make test
 
+Draw the capacitor array into build/layout/dac_array.gds (part of `make all`), and run each block's shortest bench
+at the crossings of the specification's ranges:
+
+    make layout
+    make crossings
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
 signoff/guasar.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch samples where
-matching matters, and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed off.
+matching matters, and holds each figure to the specification. `signoff run signoff/dac_array.toml` checks the
+drawn array: DRC, LVS, its extraction and its own rows. Only the last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. Items not yet built
-are listed there too.
+are listed there too. CI (`.ci/run`) builds everything, runs the tests and runs both configurations.
 
 ## Layout of the repository
 
@@ -89,11 +121,12 @@ are listed there too.
 | benches/ | ngspice decks that `signoff` runs |
 | guasar/ | measurement code of the adc bench |
 | sizing/ | gm/ID, on-resistance and delay tables from kit sweeps |
-| scripts/ | generators of the regular netlists |
+| scripts/ | generators of the regular netlists and of the capacitor array's layout |
 | tests/ | pytest tests, the sequencer bench and planted faults |
-| doc/ | design review, design notes and plots |
+| doc/ | design review, design notes, crossings and plots |
+| crossings/ | configurations that add the range crossings to the sign-off corners |
 
 ## Tools
 
-ngspice 45, Verilator, Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and `signoff`. The kit is
-read from `$PDK_ROOT/sky130A`.
+ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy, gdstk and pytest,
+and `signoff`. The kit is read from `$PDK_ROOT/sky130A`.
