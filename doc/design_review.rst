@@ -131,7 +131,8 @@ with the extracted capacitor array, unless the run says otherwise.
      - PMOS StrongARM latch behind a second lvt-PMOS stage with loads to avss and NMOS auto-zero switches, outputs
        near 0.53 V. The input pair of the latch is a regular pfet_01v8, because an lvt pair left 3.02 mV at
        3 sigma at ff_hot.
-     - comparator_offset row over 30 samples: 3 sigma 0.86 mV at tt, 0.57 mV at ss_cold, 1.69 mV at ff_hot.
+     - comparator_offset row over 30 samples, mean and 3 sigma: -0.86 to 0.85 mV at tt, -0.58 to 0.57 mV at
+       ss_cold, -1.71 to 1.67 mV at ff_hot.
        decision_ns 9.9 ns at ss_cold (14.3 ns worst over the samples), against 20 ns.
    * - 3
      - The stated cause of the 0.18 LSB top-plate move during an evaluation was ruled out by hand.

@@ -37,12 +37,12 @@ for the mismatch rows), or by `signoff run signoff/dac_array.toml` for the drawn
 | cm_shift (extracted DAC) | at most 5 mV | 1.42 | 2.20 | 1.55 | adc |
 | switch_stress (the project's own row, extracted DAC) | at most 1.95 V | 1.826 | 1.820 | 1.913 | adc |
 | average_current (analog part only, unmet until the sequencer's power report exists) | at most 200 uA | 101.8 | | | adc |
-| powerdown_current (extracted DAC) | at most 2 uA | | | 0.021 | powerdown |
+| powerdown_current (extracted DAC) | at most 2 uA | 0.0054 | 0.0026 | 0.021 | powerdown |
 | vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
 | vcm_error_mismatch (the project's own row), 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
-| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.86 | 0.57 | 1.69 | comparator |
+| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.86 | 0.58 | 1.71 | comparator |
 | comparator_recovery (the project's own row), wrong decisions | 0 | 0 | 0 | 0 | comparator |
-| driver_settling (the project's own row) | at most 0.15 LSB | 0.0001 | 0.005 | 0.0001 | dac_driver |
+| driver_settling (the project's own row) | at most 0.15 LSB | 0.0001 | 0.0047 | 0.0001 | dac_driver |
 | top_parasitic (drawn array, extracted) | at most 30 fF | 23.9 | 23.9 | 23.9 | dac_parasitic |
 | dac_dnl (drawn array, extracted), 3 sigma of 30 samples | at most 0.5 LSB | 0.108 | | | dac_mismatch |
 | sndr, sndr_stretch, model_agreement | | not built | | | model |
@@ -78,8 +78,11 @@ capacitors in the high and low halves of each side. The bottom plates that do no
 plates' step for a few ns while their drivers restore them. It was made by scripts/plot_conversion.py from the
 record that the bench writes.
 
-The adc bench, with the extracted array, took 18.8 minutes of CPU at tt, 18.0 at ss_cold and 22.3 at ff_hot, one
-thread each, run side by side with other simulations on the machine. CI_TIME_SENTENCE
+The whole of .ci/run, from a clean clone of commit 2ed66e5 with an empty HOME on 8 cores, took 27 minutes
+13 seconds of wall time. `signoff run signoff/guasar.toml` spent 1394 s on the benches and 109 s on the planted
+fault, and `signoff run signoff/dac_array.toml` about 20 s. The adc bench with the extracted array sets that time:
+in the same run it took 18.1 minutes on one thread at tt, 17.8 at ss_cold and 23.2 at ff_hot, side by side with
+the other benches. On a machine of 2 cores the same run would take over an hour.
 
 The list of open items, with the best figure of every unmet row, is signoff/pending. Runs at the crossings of the
 supply, temperature and passive ranges are recorded in doc/crossings.rst, the design review in
