@@ -509,13 +509,13 @@ Whole macro in this release
 With the third comparator, the third switch, the 5-cycle wake-up wait and the extracted arrays, the adc bench in
 the CI run of commit 2ed66e5 gave:
 
-========== ========== =========== ============= ======= ============ ========== ==========
+========== ========== =========== ============= ======= ============= ========== ==========
 Corner     code error cm_shift    settling_lsb  wake_us switch_stress avdd       vref
-========== ========== =========== ============= ======= ============ ========== ==========
-tt         1 LSB      1.42 mV     0.030         1.4377  1.826 V      80.6 uA    21.2 uA
-ss_cold    0 LSB      2.20 mV     0.020         1.4378  1.820 V      76.1 uA    22.6 uA
-ff_hot     1 LSB      1.55 mV     0.035         1.4376  1.913 V      84.6 uA    20.0 uA
-========== ========== =========== ============= ======= ============ ========== ==========
+========== ========== =========== ============= ======= ============= ========== ==========
+tt         1 LSB      1.42 mV     0.030         1.4377  1.826 V       80.6 uA    21.2 uA
+ss_cold    0 LSB      2.20 mV     0.020         1.4378  1.820 V       76.1 uA    22.6 uA
+ff_hot     1 LSB      1.55 mV     0.035         1.4376  1.913 V       84.6 uA    20.0 uA
+========== ========== =========== ============= ======= ============= ========== ==========
 
 At tt and ff_hot the inputs at -0.95 and +0.95 of full scale read 24 and 999 against 25 and 998. The top plate's
 parasitic, about 48 fF with the extracted array and the 24 um switch, gives a gain error of 0.6 to 0.7 LSB there,

@@ -166,7 +166,7 @@ with the extracted capacitor array, unless the run says otherwise.
        ff_hot (schematic DAC).
 
 Review of the restored comparator, the switch and the wake-up wait
------------------------------------------------------------------
+------------------------------------------------------------------
 
 Three changes stretched the plan: the comparator's PMOS-input latch behind a second lvt-PMOS stage, with its
 equalisation pulse made inside the block; the bootstrap switch's new devices and sizes; and the wake-up wait of 5
