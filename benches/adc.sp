@@ -23,8 +23,8 @@ rclk clks clk 50
 rpd pds pd 50
 
 * inputs at -0.95, -0.6, -0.2, +0.1, +0.5 and +0.95 of full scale, mid-code, through 200 ohm
-* The fifth sits half an LSB above the step-2 threshold, so decision 1 saturates the comparator
-* and decision 2 must resolve half an LSB of the other sign.
+* The fifth sits half an LSB below the step-2 threshold (256 LSB), so decision 1 saturates the
+* comparator and decision 2 must resolve half an LSB of the other sign.
 * each new value arrives 8 cycles before its conversion tracks, while the switches are open
 .param lsb = {2*vref/1024}
 .param vd1 = {-486.5*lsb}

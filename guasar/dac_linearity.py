@@ -144,7 +144,11 @@ def worst(values):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    try:
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except (KeyError, ValueError):
+        print("dac_linearity: SIGNOFF_VREF is not set to a number", file=sys.stderr)
+        return 1
     try:
         caps = read_caps(Path(folder) / "caps.txt")
         errors = group_errors(caps["p"])

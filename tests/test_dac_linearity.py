@@ -78,12 +78,21 @@ def test_bad_inputs_fail(tmp_path, skip, extra):
 
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    assert dac_linearity.main() == 1
+
+
+def test_missing_reference_fails(tmp_path, monkeypatch):
+    write(tmp_path / "caps.txt", ideal(), ideal())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     assert dac_linearity.main() == 1
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write(tmp_path / "caps.txt", shifted("h1", 0.5), ideal())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
     assert dac_linearity.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["dnl_lsb"]) == pytest.approx(0.5, abs=0.02)
