@@ -68,7 +68,7 @@ The comparator's input-referred noise is 275 uV rms at tt with the auto-zero sam
 ![drawn capacitor array](doc/dac_layout.png)
 
 The drawn array of one side: 256 units of 8 x 8 um in a common-centroid placement inside a ring of 68 dummies,
-179.6 x 197.1 um.
+179.6 x 197.1 um, drawn by `scripts/dac_layout.py --png`.
 
 ![one conversion](doc/conversion.png)
 
@@ -78,11 +78,12 @@ capacitors in the high and low halves of each side. The bottom plates that do no
 plates' step for a few ns while their drivers restore them. It was made by scripts/plot_conversion.py from the
 record that the bench writes.
 
-The whole of .ci/run, from a clean clone of commit 2ed66e5 with an empty HOME on 8 cores, took 27 minutes
-13 seconds of wall time. `signoff run signoff/guasar.toml` spent 1394 s on the benches and 109 s on the planted
-fault, and `signoff run signoff/dac_array.toml` about 20 s. The adc bench with the extracted array sets that time:
-in the same run it took 18.1 minutes on one thread at tt, 17.8 at ss_cold and 23.2 at ff_hot, side by side with
-the other benches. On a machine of 2 cores the same run would take over an hour.
+The whole of .ci/run, from a clean clone of commit 5853ea9 with an empty HOME on 8 cores and nothing else running,
+took 20 minutes 21 seconds of wall time. `signoff run signoff/guasar.toml` spent 992 s on the benches and 115 s on
+the planted fault, and `signoff run signoff/dac_array.toml` about 15 s. The adc bench with the extracted array sets
+that time: in the same run it took 16.4 minutes on one thread at tt, 15.0 at ss_cold and 16.5 at ff_hot, side by
+side with the other benches. An earlier run of commit 2ed66e5, with other simulations on the machine, took
+27 minutes 13 seconds. On a machine of 2 cores the run would take over an hour.
 
 The list of open items, with the best figure of every unmet row, is signoff/pending. Runs at the crossings of the
 supply, temperature and passive ranges are recorded in doc/crossings.rst, the design review in
