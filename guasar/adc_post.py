@@ -6,7 +6,9 @@ from pathlib import Path
 
 from guasar import measure, stress
 
-SWITCH = Path(__file__).resolve().parents[1] / "circuits" / "bootstrap_switch.spice"
+ROOT = Path(__file__).resolve().parents[1]
+SWITCH = ROOT / "circuits" / "bootstrap_switch.spice"
+SEQUENCER_POWER = ROOT / "build" / "flow" / "sequencer_power.txt"
 SWITCH_NODES = ["gate", "ctop", "cbot", "off", "ctrl", "smpb", "slow", "late", "lown", "lowp"]
 SWITCHES = {"xswp": ["vinp", "topp", "smp", "avdd", "avss"], "xswn": ["vinn", "topn", "smp", "avdd", "avss"]}
 
@@ -54,6 +56,13 @@ def main():
     print(f"iavdd_ua = {iavdd * 1e6:.3f}")
     print(f"ivref_ua = {ivref * 1e6:.3f}")
     print(f"iavg_analog_ua = {(iavdd + ivref) * 1e6:.3f}")
+
+    # the sequencer runs in d_cosim and draws nothing here, so its share comes from the routed power report
+    sequencer = measure.read_figures(SEQUENCER_POWER, ["current_ua"])["current_ua"]
+    if sequencer <= 0:
+        raise measure.MeasureError(f"{SEQUENCER_POWER}: current_ua must be positive")
+    print(f"isequencer_ua = {sequencer:.3f}")
+    print(f"iavg_ua = {(iavdd + ivref) * 1e6 + sequencer:.3f}")
 
 
 if __name__ == "__main__":

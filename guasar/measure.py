@@ -1,6 +1,7 @@
 """Measurements on the adc bench's waveforms: codes, code error, wake time, common mode, settling and current."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -143,6 +144,35 @@ def top_settling(columns, vdd, decisions=10, margin=1e-9):
             settled = value_at(time, difference, later[0] - margin)
             worst = max(worst, abs(value_at(time, difference, start - margin) - settled))
     return worst
+
+
+def read_figures(path, names):
+    """Named figures of a report written as name = value lines; every name must appear once, as a number."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no report {path}: {error.strerror}") from error
+    found = {}
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        if name in found:
+            raise MeasureError(f"{path}: {name} given twice")
+        found[name] = value
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"{path}: no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name} = {found[name]!r} is not a number") from error
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return figures
 
 
 def average_current(time, current, start, stop):

@@ -186,6 +186,8 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     record(tmp_path / "adc.txt", ideal, vds)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (tmp_path / "power.txt").write_text("total_power_w = 9e-06\nvdd_v = 1.8\ncurrent_ua = 5.0\n")
+    monkeypatch.setattr(adc_post, "SEQUENCER_POWER", tmp_path / "power.txt")
     adc_post.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["code_error_lsb"] == "0"
@@ -193,6 +195,32 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["settling_lsb"]) == 0
     assert float(printed["iavg_analog_ua"]) == pytest.approx(120, rel=1e-3)
     assert math.isclose(float(printed["iavdd_ua"]), 100, rel_tol=1e-3)
+    assert float(printed["iavg_ua"]) == pytest.approx(125, rel=1e-3)
+
+
+def test_post_script_fails_without_the_sequencer_power_report(tmp_path, monkeypatch):
+    vds = [value * LSB for value in [-486.5, -306.5, -101.5, 51.5, 256.5, 486.5]]
+    record(tmp_path / "adc.txt", [measure.ideal_code(vd, VREF) for vd in vds], vds)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(adc_post, "SEQUENCER_POWER", tmp_path / "absent.txt")
+    with pytest.raises(measure.MeasureError):
+        adc_post.main()
+
+
+def test_read_figures_takes_named_numbers(tmp_path):
+    path = tmp_path / "report.txt"
+    path.write_text("# flow\ncurrent_ua = 4.25\nvdd_v = 1.8\n")
+    assert measure.read_figures(path, ["vdd_v", "current_ua"]) == {"vdd_v": 1.8, "current_ua": 4.25}
+
+
+@pytest.mark.parametrize("text", ["vdd_v = 1.8\n", "current_ua = 4\ncurrent_ua = 5\n", "current_ua = four\n",
+                                  "current_ua 4\n", "current_ua = nan\n"])
+def test_read_figures_fails_on_a_missing_twice_given_or_garbled_figure(tmp_path, text):
+    path = tmp_path / "report.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path, ["current_ua"])
 
 
 def test_post_script_fails_on_too_few_conversions(tmp_path, monkeypatch):
