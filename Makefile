@@ -6,6 +6,7 @@ CONFIG := signoff/guasar.toml
 all: tables netlists cosim layout
 
 include mk/sequencer.mk
+include mk/model.mk
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing

@@ -1,0 +1,353 @@
+`timescale 1ns / 1ps
+
+module guasar_model (
+    input  logic       clk,
+    input  logic       pd,
+    output logic [9:0] dout,
+    output logic       dvalid
+);
+
+  `include "model_parameters.svh"
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real STEP_NS = 0.5;
+  localparam real DECISION_NS = 2.0;
+  localparam real SETTLED_TAUS = 30.0;
+  localparam int  P = 0;
+  localparam int  N = 1;
+
+  // sequencer
+  logic       cmp = 1'b0;
+  logic       smp, az, iso, cmpen;
+  logic [8:1] r_p_h, g_p_h, r_p_l, g_p_l, r_n_h, g_n_h, r_n_l, g_n_l;
+
+  sequencer core (
+      .clk, .pd, .cmp, .smp, .az, .iso, .cmpen, .dvalid, .dout,
+      .r_p_h, .g_p_h, .r_p_l, .g_p_l, .r_n_h, .g_n_h, .r_n_l, .g_n_l
+  );
+
+  // Groups are numbered side * 16 + half * 8 + (i - 1) for group i of the
+  // high (half 0) or low (half 1) array.
+  real cap [0:31];
+  real total [0:1];
+  real switch_vin [0:8];
+  real switch_ron [0:8];
+
+  // tracking time constant and step decay of each side against the switch
+  // input voltage, on a grid of 0.6 mV, so that a step needs no search
+  localparam int GRID = 2048;
+  real grid_first_v, grid_scale;
+  real rc_p [0:GRID];
+  real rc_n [0:GRID];
+  real decay_p [0:GRID];
+  real decay_n [0:GRID];
+  real share [0:GRID];
+
+  // bottom plates: each moves first-order from start_v to target_v from move_ns on
+  real start_v [0:31];
+  real target_v [0:31];
+  real move_ns [0:31];
+  real tau_ns [0:31];
+  real settled_ns [0:1];
+
+  // Each side's sum of C_i * V_i is a constant plus one decaying term for each
+  // set of groups that started a move together. A term holds its amplitude
+  // until move_ns and then falls as exp(-(t - move_ns) / tau).
+  localparam int TERMS = 6;
+  real target_sum [0:1];
+  real term_move_ns [0:2*TERMS-1];
+  real term_tau_ns [0:2*TERMS-1];
+  real term_amplitude [0:2*TERMS-1];
+  real term_end_ns [0:2*TERMS-1];
+
+  // top plates: charge while floating, voltage while tracking
+  bit  tracking = 1'b0;
+  real tracked_ns = 0.0;
+  real top_v [0:1];
+  real coupled_v [0:1];
+  real charge [0:1];
+  real node_p, node_n;
+  real held_input = 0.0;
+
+  // noise
+  bit      noise_on = 1'b1;
+  int      seed = 1;
+  longint unsigned state;
+  int      errors = 0;
+
+  initial begin
+    cap[0] = CAP_P_H1; cap[1] = CAP_P_H2; cap[2] = CAP_P_H3; cap[3] = CAP_P_H4;
+    cap[4] = CAP_P_H5; cap[5] = CAP_P_H6; cap[6] = CAP_P_H7; cap[7] = CAP_P_H8;
+    cap[8] = CAP_P_L1; cap[9] = CAP_P_L2; cap[10] = CAP_P_L3; cap[11] = CAP_P_L4;
+    cap[12] = CAP_P_L5; cap[13] = CAP_P_L6; cap[14] = CAP_P_L7; cap[15] = CAP_P_L8;
+    cap[16] = CAP_N_H1; cap[17] = CAP_N_H2; cap[18] = CAP_N_H3; cap[19] = CAP_N_H4;
+    cap[20] = CAP_N_H5; cap[21] = CAP_N_H6; cap[22] = CAP_N_H7; cap[23] = CAP_N_H8;
+    cap[24] = CAP_N_L1; cap[25] = CAP_N_L2; cap[26] = CAP_N_L3; cap[27] = CAP_N_L4;
+    cap[28] = CAP_N_L5; cap[29] = CAP_N_L6; cap[30] = CAP_N_L7; cap[31] = CAP_N_L8;
+    total[P] = CAP_P_TOP;
+    total[N] = CAP_N_TOP;
+    for (int i = 0; i < 32; i++) total[i / 16] += cap[i];
+
+    switch_vin[0] = SWITCH_VIN_0; switch_vin[1] = SWITCH_VIN_1; switch_vin[2] = SWITCH_VIN_2;
+    switch_vin[3] = SWITCH_VIN_3; switch_vin[4] = SWITCH_VIN_4; switch_vin[5] = SWITCH_VIN_5;
+    switch_vin[6] = SWITCH_VIN_6; switch_vin[7] = SWITCH_VIN_7; switch_vin[8] = SWITCH_VIN_8;
+    switch_ron[0] = SWITCH_RON_0; switch_ron[1] = SWITCH_RON_1; switch_ron[2] = SWITCH_RON_2;
+    switch_ron[3] = SWITCH_RON_3; switch_ron[4] = SWITCH_RON_4; switch_ron[5] = SWITCH_RON_5;
+    switch_ron[6] = SWITCH_RON_6; switch_ron[7] = SWITCH_RON_7; switch_ron[8] = SWITCH_RON_8;
+    build_grid();
+
+    // sampling levels, top plates at vcm
+    for (int i = 0; i < 32; i++) begin
+      target_v[i] = (i % 16 < 8) ? VREF : 0.0;
+      start_v[i] = target_v[i];
+      move_ns[i] = 0.0;
+      tau_ns[i] = DRIVER_TAU_VREF_S * 1e9;
+    end
+    for (int i = 0; i < 32; i++) target_sum[i / 16] += cap[i] * target_v[i];
+    for (int side = 0; side < 2; side++)
+      charge[side] = total[side] * VCM_V - coupled(side, 0.0);
+
+    if ($value$plusargs("seed=%d", seed)) ;
+    if ($test$plusargs("quiet_model")) noise_on = 1'b0;
+    state = 64'h9e3779b97f4a7c15 ^ (64'(seed) << 17) ^ 64'(seed);
+    for (int k = 0; k < 4; k++) void'(uniform());
+  end
+
+  // random numbers: xorshift64* and Box-Muller
+  function real uniform();
+    longint unsigned scrambled;
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    scrambled = state * 64'h2545f4914f6cdd1d;
+    return (real'(scrambled >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function real gaussian();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // bottom plate of group i
+  function real bottom(input int i, input real t_ns);
+    real elapsed;
+    elapsed = t_ns - move_ns[i];
+    if (elapsed <= 0.0) return start_v[i];
+    if (elapsed > SETTLED_TAUS * tau_ns[i]) return target_v[i];
+    return target_v[i] + (start_v[i] - target_v[i]) * $exp(-elapsed / tau_ns[i]);
+  endfunction
+
+  // sum of C_i * V_i over one side
+  function real coupled(input int side, input real t_ns);
+    real sum;
+    sum = target_sum[side];
+    for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
+      if (t_ns < term_end_ns[j])
+        sum += (t_ns <= term_move_ns[j]) ? term_amplitude[j] :
+               term_amplitude[j] * $exp(-(t_ns - term_move_ns[j]) / term_tau_ns[j]);
+    return sum;
+  endfunction
+
+  // a new select for group i: its plate floats through the break-before-make
+  // delay and then settles towards the new level
+  task move_group(input int i, input real level_v, input real settling_ns, input real now);
+    int side, slot;
+    real from_v;
+    side = i / 16;
+    from_v = bottom(i, now);
+    for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+        term_amplitude[j] -= cap[i] * (start_v[i] - target_v[i]);
+    target_sum[side] += cap[i] * (level_v - target_v[i]);
+
+    start_v[i] = from_v;
+    target_v[i] = level_v;
+    move_ns[i] = now + DRIVER_DELAY_S * 1e9;
+    tau_ns[i] = settling_ns;
+
+    slot = -1;
+    for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+        slot = j;
+    for (int j = side * TERMS; j < side * TERMS + TERMS && slot < 0; j++)
+      if (term_end_ns[j] <= now) begin
+        slot = j;
+        term_move_ns[j] = move_ns[i];
+        term_tau_ns[j] = tau_ns[i];
+        term_end_ns[j] = move_ns[i] + SETTLED_TAUS * tau_ns[i];
+        term_amplitude[j] = 0.0;
+      end
+    if (slot < 0) $fatal(1, "more than %0d bottom-plate moves in flight on one side", TERMS);
+    term_amplitude[slot] += cap[i] * (start_v[i] - target_v[i]);
+    if (term_end_ns[slot] > settled_ns[side]) settled_ns[side] = term_end_ns[slot];
+  endtask
+
+  // floating top plate by charge conservation
+  function real top(input int side, input real t_ns);
+    return (charge[side] + coupled(side, t_ns)) / total[side];
+  endfunction
+
+  // on-resistance, interpolated in the switch table and held at its ends
+  function real ron(input real v);
+    if (v <= switch_vin[0]) return switch_ron[0];
+    for (int k = 1; k < 9; k++)
+      if (v <= switch_vin[k])
+        return switch_ron[k - 1] + (switch_ron[k] - switch_ron[k - 1]) *
+               (v - switch_vin[k - 1]) / (switch_vin[k] - switch_vin[k - 1]);
+    return switch_ron[8];
+  endfunction
+
+  function void build_grid();
+    real resistance;
+    grid_first_v = switch_vin[0];
+    grid_scale = GRID / (switch_vin[8] - switch_vin[0]);
+    for (int k = 0; k <= GRID; k++) begin
+      resistance = SOURCE_OHM + ron(grid_first_v + k / grid_scale);
+      share[k] = SOURCE_OHM / resistance;
+      rc_p[k] = resistance * total[P] * 1e9;
+      rc_n[k] = resistance * total[N] * 1e9;
+      decay_p[k] = $exp(-STEP_NS / rc_p[k]);
+      decay_n[k] = $exp(-STEP_NS / rc_n[k]);
+    end
+  endfunction
+
+  // Tracking: each top plate follows its source through source_ohm + Ron into
+  // the side's total capacitance, and takes the bottom plates' moves through
+  // charge sharing. Over a step the source is taken as linear and the RC is
+  // solved exactly for that ramp, with Ron at the switch input.
+  task advance(input real t_ns);
+    real next, step, lag, source_slope, coupled_next;
+    real begin_p, begin_n, end_p, end_n, half_difference;
+    real rc, decay;
+    int  k;
+    half_difference = 0.5 * model_source::differential(tracked_ns);
+    begin_p = model_source::common_v + half_difference;
+    begin_n = model_source::common_v - half_difference;
+    while (tracked_ns < t_ns - 1e-6) begin
+      next = (tracked_ns + STEP_NS < t_ns) ? tracked_ns + STEP_NS : t_ns;
+      step = next - tracked_ns;
+      half_difference = 0.5 * model_source::differential(next);
+      end_p = model_source::common_v + half_difference;
+      end_n = model_source::common_v - half_difference;
+
+      // bottom-plate moves
+      if (tracked_ns < settled_ns[P]) begin
+        coupled_next = coupled(P, next);
+        top_v[P] += (coupled_next - coupled_v[P]) / total[P];
+        coupled_v[P] = coupled_next;
+      end
+      if (tracked_ns < settled_ns[N]) begin
+        coupled_next = coupled(N, next);
+        top_v[N] += (coupled_next - coupled_v[N]) / total[N];
+        coupled_v[N] = coupled_next;
+      end
+
+      // the switch input sits between source and top plate, divided by the
+      // source resistance and the last step's Ron
+      k = int'((node_p - grid_first_v) * grid_scale);
+      k = (k < 0) ? 0 : (k > GRID) ? GRID : k;
+      rc = rc_p[k];
+      decay = (step == STEP_NS) ? decay_p[k] : $exp(-step / rc);
+      lag = (end_p - begin_p) / step * rc;
+      top_v[P] = end_p - lag + (top_v[P] - begin_p + lag) * decay;
+      node_p = end_p - (end_p - top_v[P]) * share[k];
+
+      k = int'((node_n - grid_first_v) * grid_scale);
+      k = (k < 0) ? 0 : (k > GRID) ? GRID : k;
+      rc = rc_n[k];
+      decay = (step == STEP_NS) ? decay_n[k] : $exp(-step / rc);
+      lag = (end_n - begin_n) / step * rc;
+      top_v[N] = end_n - lag + (top_v[N] - begin_n + lag) * decay;
+      node_n = end_n - (end_n - top_v[N]) * share[k];
+
+      begin_p = end_p;
+      begin_n = end_n;
+      tracked_ns = next;
+    end
+  endtask
+
+  // sampling switch
+  always @(posedge smp) begin
+    for (int side = 0; side < 2; side++) begin
+      coupled_v[side] = coupled(side, $realtime);
+      top_v[side] = (charge[side] + coupled_v[side]) / total[side];
+    end
+    node_p = model_source::common_v;
+    node_n = model_source::common_v;
+    tracked_ns = $realtime;
+    tracking = 1'b1;
+  end
+
+  // hold with kT/C noise on each side
+  always @(negedge smp)
+    if (tracking) begin
+      advance($realtime);
+      for (int side = 0; side < 2; side++) begin
+        if (noise_on)
+          top_v[side] += gaussian() * $sqrt(BOLTZMANN * (TEMP_C + 273.15) / total[side]);
+        charge[side] = total[side] * top_v[side] - coupled(side, $realtime);
+      end
+      held_input = model_source::differential($realtime);
+      tracking = 1'b0;
+    end
+
+  // bottom-plate drivers: break-before-make delay, then first-order settling
+  // to vref, ground or vcm
+  function real level(input logic r, input logic g);
+    if (r) return VREF;
+    if (g) return 0.0;
+    return VCM_V;
+  endfunction
+
+  function real settling_ns(input logic r, input logic g);
+    if (r) return DRIVER_TAU_VREF_S * 1e9;
+    if (g) return DRIVER_TAU_GROUND_S * 1e9;
+    return DRIVER_TAU_VCM_S * 1e9;
+  endfunction
+
+  wire [31:0] r_all = {r_n_l, r_n_h, r_p_l, r_p_h};
+  wire [31:0] g_all = {g_n_l, g_n_h, g_p_l, g_p_h};
+
+  logic [31:0] r_last = '0;
+  logic [31:0] g_last = '0;
+
+  always @(r_all or g_all) begin
+    real now, new_v;
+    logic [31:0] changed;
+    now = $realtime;
+    changed = (r_all ^ r_last) | (g_all ^ g_last);
+    if (!$isunknown({r_all, g_all}) && changed != 0) begin
+      if (tracking) advance(now);
+      if ((r_all & g_all) != 0) begin
+        errors++;
+        $error("groups %b driven to vref and ground at once", r_all & g_all);
+      end
+      for (int i = 0; i < 32; i++) begin
+        if (!changed[i]) continue;
+        new_v = level(r_all[i], g_all[i]);
+        if (new_v != target_v[i]) move_group(i, new_v, settling_ns(r_all[i], g_all[i]), now);
+      end
+      if (tracking)
+        for (int side = 0; side < 2; side++) coupled_v[side] = coupled(side, now);
+      r_last = r_all;
+      g_last = g_all;
+    end
+  end
+
+  // comparator, clocked like the macro's clkc; its noise is the estimate from .noise
+  wire latch_clock = clk & cmpen;
+
+  always @(posedge latch_clock) begin
+    real difference;
+    if (tracking) begin
+      errors++;
+      $error("comparator evaluated while the switches track");
+    end
+    difference = top(P, $realtime) - top(N, $realtime) - COMPARATOR_OFFSET_V;
+    if (noise_on) difference += gaussian() * COMPARATOR_NOISE_ESTIMATE_V;
+    cmp <= #(DECISION_NS) difference > 0.0;
+  end
+
+endmodule

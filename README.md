@@ -25,7 +25,8 @@ step through vcm, so the comparator's input common mode holds until the last dec
 Every figure below comes from ngspice, with the sequencer's RTL in the loop where the whole macro runs. One side's
 capacitor array is drawn (scripts/dac_layout.py) and every whole-macro bench simulates its extraction (capacitance
 only); the other blocks are schematics with estimated wire loads. Figures marked "extracted DAC" come from those
-whole-macro runs, the others from a block's schematic alone. The model does not exist yet. Each figure names the
+whole-macro runs, the others from a block's schematic alone. The real-number model (doc/model.rst) exists, but its bench is not yet
+in sign-off, so no row below comes from it. Each figure names the
 bench that made it, run by `signoff sim signoff/guasar.toml BENCH --corner tt,ss_cold,ff_hot` (with `--samples 30`
 for the mismatch rows), or by `signoff run signoff/dac_array.toml` for the drawn array.
 
@@ -107,6 +108,13 @@ at the crossings of the specification's ranges:
     make layout
     make crossings
 
+Run the real-number model on a parameter file (SNDR near Nyquist, DNL and INL), and its long records, which write
+doc/model_spectrum.rst and doc/model_histogram.rst:
+
+    python3 -m guasar.model --parameters tests/cases/model_parameters_nominal.txt --folder build/model/nominal
+    make model-spectrum
+    make model-histogram
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
@@ -121,9 +129,9 @@ are listed there too. CI (`.ci/run`) builds everything, runs the tests and runs 
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the generated top level and capacitor array |
-| rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| rtl/ | the sequencer in SystemVerilog, its co-simulation wrapper and the real-number model (rtl/model/) |
 | benches/ | ngspice decks that `signoff` runs |
-| guasar/ | measurement code of the adc bench |
+| guasar/ | measurement code of the benches, the model's runner, spectrum, linearity and record code |
 | sizing/ | gm/ID, on-resistance and delay tables from kit sweeps |
 | scripts/ | generators of the regular netlists and of the capacitor array's layout |
 | tests/ | pytest tests, the sequencer bench and planted faults |
