@@ -108,8 +108,8 @@ Use
 
 ``python3 -m guasar.model --parameters FILE --folder DIR [--samples 4096] [--ramp-samples N] [--seed S]`` runs
 the sine and the ramp and prints ``name = value`` lines: amplitude_dbfs, tone_bin, sndr_db, sfdr_db, enob_bits,
-dnl_lsb and inl_lsb (worst, with sign), their ranges and comparator_noise_estimate_uv. It exits non-zero on any
-failure. From Python, ``run_dc``, ``run_sine`` and ``run_ramp`` in guasar/model.py give the codes of a list of DC
+dnl_lsb and inl_lsb (worst, with sign), their ranges and comparator_noise_estimate_uv. The ramp has 16384
+conversions unless given, 16 hits a code. It exits non-zero on any failure. From Python, ``run_dc``, ``run_sine`` and ``run_ramp`` in guasar/model.py give the codes of a list of DC
 inputs and the records of a sine or ramp.
 
 ``make model-spectrum`` (16384 samples) and ``make model-histogram`` (131072 conversions) run the nominal
