@@ -553,7 +553,7 @@ quantisation error lies below about 190 kHz before the alternation mirrors it ab
 error, not an effect of the model's analog part.
 
 The nominal set has exact binary capacitors, so the 32768-conversion histogram (doc/model_histogram.rst, 31 hits
-a code) shows only the statistical error of the code-density test: DNL of 0.064 LSB rms and at most 0.21 LSB,
+a code) shows only the statistical error of the code-density test: DNL of 0.067 LSB rms and at most 0.21 LSB,
 INL at most 0.14 LSB. This matches sqrt(2 sigma / (sqrt(pi) H)) = 0.065 LSB for the 0.117 LSB noise estimate.
 The default ramp of the model command (16384 conversions) has about 0.09 LSB rms of this error, and a figure
 well below 0.1 LSB at the worst code needs about 130000 conversions (``make model-histogram``), roughly
