@@ -69,6 +69,9 @@ module guasar_model (
   real node_p, node_n;
   real held_input = 0.0;
 
+  // A slow input needs no fine tracking step: the RC is solved exactly for a linear source.
+  real step_ns = STEP_NS;
+
   // noise
   bit      noise_on = 1'b1;
   int      seed = 1;
@@ -94,6 +97,7 @@ module guasar_model (
     switch_ron[0] = SWITCH_RON_0; switch_ron[1] = SWITCH_RON_1; switch_ron[2] = SWITCH_RON_2;
     switch_ron[3] = SWITCH_RON_3; switch_ron[4] = SWITCH_RON_4; switch_ron[5] = SWITCH_RON_5;
     switch_ron[6] = SWITCH_RON_6; switch_ron[7] = SWITCH_RON_7; switch_ron[8] = SWITCH_RON_8;
+    if ($value$plusargs("tracking_step_ns=%g", step_ns)) ;
     build_grid();
 
     // sampling levels, top plates at vcm
@@ -208,8 +212,8 @@ module guasar_model (
       share[k] = SOURCE_OHM / resistance;
       rc_p[k] = resistance * total[P] * 1e9;
       rc_n[k] = resistance * total[N] * 1e9;
-      decay_p[k] = $exp(-STEP_NS / rc_p[k]);
-      decay_n[k] = $exp(-STEP_NS / rc_n[k]);
+      decay_p[k] = $exp(-step_ns / rc_p[k]);
+      decay_n[k] = $exp(-step_ns / rc_n[k]);
     end
   endfunction
 
@@ -226,7 +230,7 @@ module guasar_model (
     begin_p = model_source::common_v + half_difference;
     begin_n = model_source::common_v - half_difference;
     while (tracked_ns < t_ns - 1e-6) begin
-      next = (tracked_ns + STEP_NS < t_ns) ? tracked_ns + STEP_NS : t_ns;
+      next = (tracked_ns + step_ns < t_ns) ? tracked_ns + step_ns : t_ns;
       step = next - tracked_ns;
       half_difference = 0.5 * model_source::differential(next);
       end_p = model_source::common_v + half_difference;
@@ -249,7 +253,7 @@ module guasar_model (
       k = int'((node_p - grid_first_v) * grid_scale);
       k = (k < 0) ? 0 : (k > GRID) ? GRID : k;
       rc = rc_p[k];
-      decay = (step == STEP_NS) ? decay_p[k] : $exp(-step / rc);
+      decay = (step == step_ns) ? decay_p[k] : $exp(-step / rc);
       lag = (end_p - begin_p) / step * rc;
       top_v[P] = end_p - lag + (top_v[P] - begin_p + lag) * decay;
       node_p = end_p - (end_p - top_v[P]) * share[k];
@@ -257,7 +261,7 @@ module guasar_model (
       k = int'((node_n - grid_first_v) * grid_scale);
       k = (k < 0) ? 0 : (k > GRID) ? GRID : k;
       rc = rc_n[k];
-      decay = (step == STEP_NS) ? decay_n[k] : $exp(-step / rc);
+      decay = (step == step_ns) ? decay_n[k] : $exp(-step / rc);
       lag = (end_n - begin_n) / step * rc;
       top_v[N] = end_n - lag + (top_v[N] - begin_n + lag) * decay;
       node_n = end_n - (end_n - top_v[N]) * share[k];
