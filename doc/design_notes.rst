@@ -555,6 +555,22 @@ error, not an effect of the model's analog part.
 The nominal set has exact binary capacitors, so the 32768-conversion histogram (doc/model_histogram.rst, 31 hits
 a code) shows only the statistical error of the code-density test: DNL of 0.067 LSB rms and at most 0.21 LSB,
 INL at most 0.14 LSB. This matches sqrt(2 sigma / (sqrt(pi) H)) = 0.065 LSB for the 0.117 LSB noise estimate.
-The default ramp of the model command (16384 conversions) has about 0.09 LSB rms of this error, and a figure
-well below 0.1 LSB at the worst code needs about 130000 conversions (``make model-histogram``), roughly
-16 minutes in Icarus.
+A figure well below 0.1 LSB at the worst code needs about 130000 conversions (``make model-histogram``),
+roughly 16 minutes in Icarus. The model command therefore runs its 16384-conversion ramp without the model's
+noise. Each width is then read to 1/16 LSB, and with the nominal parameters the worst DNL is -0.043 LSB and the
+worst INL 0.035 LSB. A tracking step of 4 ns on that ramp gave the same record as 0.5 ns and 16 ns
+(2048 conversions, hand runs) and cut the ramp from 14 s to 5 s.
+
+Logic bench
+-----------
+
+The logic bench (benches/logic_bench.sv, run by ``python3 -m guasar.logic_bench``) drives the real-number model
+with the ideal parameter set of tests/cases/model_parameters_ideal.txt and the model's noise off, so that every
+code is known from its input. It checks 156 conversions: zero, both full-scale ends and inputs beyond them, the
+six DC inputs with one of them twice in a row, both sides of every transition at a multiple of 16 codes, and 16
+power-down assertions in mid-conversion released at 16 phases of the clock. pd rises from an unknown level at
+1 ns, and from then on every output of the sequencer is checked for unknown bits 10 ps after each change.
+
+Under the planted fault that raises dvalid only for a new code, the bench first ran into its time limit of 2 ms
+and printed only its failure count, and the runner rejected the missing summary, so the fault ended in a crash
+and not in a failing row. The time-limit branch now prints the whole summary.

@@ -34,7 +34,9 @@ where n is Gaussian with the rms comparator_noise_v. That noise is an estimate f
 devices are silent in transient, and the model's names and printed text say so. Noise draws come from a seeded
 xorshift generator, so a run repeats exactly for a given seed. vcm is held at vcm_v. vcm_tau_s is read and
 checked but not used, because the size of the kick on vcm needs the capacitance on that node, which the
-parameters do not give.
+parameters do not give. The kick is small by design: at each step one side's group leaves vref for vcm while the
+other side's matching group leaves ground for vcm, so the charges that vcm delivers cancel when vcm is vref/2, and
+the remainder scales with the vcm error.
 
 The bench (rtl/model/guasar_model_bench.sv) clocks the model at 16 MHz, holds pd until 313 ns as the adc
 bench does, and lets the sequencer's own wake-up wait run. Conversions follow every 16 cycles (1 MS/s), and each
@@ -97,11 +99,13 @@ and 1023 unused with room for offset and gain error. A record that reaches eithe
 fails. SNDR takes every bin but DC and the tone as noise and distortion, and ENOB is (SNDR - 1.76) / 6.02.
 
 DNL and INL come from the code density of a ramp from 2% beyond negative to 2% beyond positive full scale
-(guasar/linearity.py), with the model's noise. Codes 1 to 1022 are counted, and their widths are normalised to
+(guasar/linearity.py). The model command runs the ramp without the model's noise, so the figures are the static
+linearity of the capacitors, offset and settling, and each width is read to 1/16 LSB at 16 hits a code. The ramp
+moves 0.15 uV in a conversion, so its tracking step is 4 ns. Codes 1 to 1022 are counted, and their widths are normalised to
 their mean, which is the endpoint fit through the first and last transitions. The INL of a code is the offset of
 its centre from that line. The worst DNL and INL are printed with their sign. The statistical error of a DNL
-value is about sqrt(2 sigma / (sqrt(pi) H)) LSB for H hits a code and an rms noise of sigma LSB: 0.09 LSB for
-16 hits a code and 0.03 LSB for 128, at the nominal 0.12 LSB of noise.
+value with the noise on (``make model-histogram``) is about sqrt(2 sigma / (sqrt(pi) H)) LSB for H hits a code
+and an rms noise of sigma LSB: 0.09 LSB for 16 hits a code and 0.03 LSB for 128, at the nominal 0.12 LSB of noise.
 
 Use
 ---
@@ -116,5 +120,6 @@ inputs and the records of a sine or ramp.
 parameters by default (``MODEL_PARAMETERS=FILE`` to change) and write doc/model_spectrum.rst and
 doc/model_histogram.rst with their plots, failures too. They are not part of CI.
 
-Icarus needs about 7 ms of CPU a conversion, most of it in the 625 tracking steps, so the 4096-sample sine takes
-about 30 s, a ramp of 16384 conversions about 2 minutes, and the full histogram about 16 minutes.
+Icarus needs about 7 ms of CPU a conversion with 0.5 ns tracking steps and about 2 ms with 4 ns steps, so the
+4096-sample sine takes about 36 s and the ramp of 16384 conversions about 35 s. The full histogram with noise
+takes about 16 minutes.
