@@ -1,6 +1,6 @@
 SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: cosim sequencer-test
+.PHONY: cosim sequencer-test flow
 
 cosim: build/cosim/sequencer.so
 
@@ -21,3 +21,10 @@ sequencer-test:
 	mkdir -p build/sequencer
 	iverilog -g2012 -o build/sequencer/sequencer_tb.vvp tests/sequencer/sequencer_tb.sv rtl/sequencer.sv
 	vvp -n build/sequencer/sequencer_tb.vvp
+
+# stock OpenROAD flow, timing at slow and fast, power of a conversion burst
+flow: build/flow/sequencer_power.txt
+
+build/flow/sequencer_power.txt: rtl/sequencer.sv scripts/flow.sh guasar/flow_report.py \
+		$(wildcard flow/*)
+	scripts/flow.sh build/flow

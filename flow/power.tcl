@@ -1,0 +1,23 @@
+read_lef $::env(TECH_LEF)
+read_lef $::env(SC_LEF)
+read_liberty $::env(LIB)
+read_db $::env(ODB)
+read_spef $::env(SPEF)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+
+read_vcd -scope power_tb/dut $::env(VCD)
+report_activity_annotation
+report_power -digits 6
+
+# design_power gives internal, switching, leakage and total, in W
+set power [lrange [sta::design_power [sta::cmd_scene]] 0 3]
+set pins [llength [get_pins -hierarchical *]]
+set report [open $::env(REPORT) w]
+puts $report "liberty = [file tail $::env(LIB)]"
+puts $report "vcd = [file tail $::env(VCD)]"
+foreach name {internal switching leakage total} value $power {
+  puts $report "${name}_power_w = [format %.6e $value]"
+}
+puts $report "complete = 1"
+close $report

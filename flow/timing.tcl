@@ -1,0 +1,55 @@
+read_lef $::env(TECH_LEF)
+read_lef $::env(SC_LEF)
+read_liberty $::env(LIB)
+read_db $::env(ODB)
+read_spef $::env(SPEF)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+
+set report [open $::env(REPORT) w]
+puts $report "corner = $::env(CORNER)"
+puts $report "liberty = [file tail $::env(LIB)]"
+
+# worst setup and hold
+foreach {kind delay} {setup max hold min} {
+  set paths [find_timing_paths -path_delay $delay -group_path_count 1 -sort_by_slack]
+  if { [llength $paths] == 0 } {
+    puts "no $kind path found"
+    exit 1
+  }
+  puts $report "${kind}_slack_ns = [format %.4f [get_property [lindex $paths 0] slack]]"
+  report_checks -path_delay $delay -fields {slew cap fanout} -digits 3
+}
+report_checks -path_delay max -through [all_registers -fall_clock clk -edge_triggered -data_pins] -digits 3
+
+# registers by their capturing edge
+puts $report "falling_edge_registers = [llength [all_registers -fall_clock clk -edge_triggered]]"
+puts $report "rising_edge_registers = [llength [all_registers -rise_clock clk -edge_triggered]]"
+puts $report "registers = [llength [all_registers]]"
+
+# electrical limits
+set checks [file rootname $::env(REPORT)]_limits.rpt
+foreach {name option} {slew -max_slew capacitance -max_capacitance fanout -max_fanout} {
+  report_check_types $option -violators -verbose > $checks
+  set stream [open $checks r]
+  set count [regexp -all {VIOLATED} [read $stream]]
+  close $stream
+  puts $report "max_${name}_violations = $count"
+}
+report_check_types -max_slew -max_capacitance -max_fanout -verbose -max_count 3
+
+# constraint gaps: unconstrained endpoints, unclocked registers, ports without delays, loops
+set gaps 0
+foreach error [sta::check_timing_cmd 1 1 1 1 1 1 1] {
+  puts "check: [lindex $error 0]"
+  foreach item [lrange $error 1 end] {
+    puts "  [get_full_name $item]"
+    incr gaps
+  }
+}
+puts $report "constraint_gaps = $gaps"
+
+# antenna rule on the routed nets
+puts $report "antenna_violations = [check_antennas]"
+puts $report "complete = 1"
+close $report
