@@ -520,3 +520,30 @@ ff_hot     1 LSB      1.55 mV     0.035         1.4376  1.913 V       84.6 uA   
 At tt and ff_hot the inputs at -0.95 and +0.95 of full scale read 24 and 999 against 25 and 998. The top plate's
 parasitic, about 48 fF with the extracted array and the 24 um switch, gives a gain error of 0.6 to 0.7 LSB there,
 and the inputs sit half an LSB from a code edge. The design review records this against the plan's 30 fF line.
+
+Sequencer flow
+--------------
+
+``make flow`` runs the kit's stock OpenROAD flow on the sequencer for sky130hd (scripts/flow.sh, flow/). The flow
+repairs against sky130_fd_sc_hd__ss_n40C_1v60 and ff_n40C_1v95, which are then timed again on the routed layout, one
+Liberty a session, with the SPEF of the flow's own extraction and the 5% derate of flow/constraint.sdc. ss_n40C_1v60
+is the slower of the kit's two 1.6 V slow views (-0.80 ns against -0.42 ns on the same layout). The sequencer's
+output budget leaves the DAC the 27 ns of the driver settling bench, so a control that changes on the falling edge
+has 3.25 ns from the clk pin to its port.
+
+The first routed layout missed that budget by 1.26 ns at the slow corner. The decode of ``decided != 0`` was an
+or4_1, 1.5 ns at ss, -40 C and 1.6 V, and the ports had clkdlybuf4s15 delay cells as buffers, which the flow cannot
+resize because the platform keeps each cell's footprint. The four-high OR and NOR cells are now excluded, the ports
+get buf_2, and abc maps against 2 ns instead of the period. The slack is -0.80 ns. What remains is the clock tree
+(0.85 ns), the falling-edge register (about 1.1 ns with its fanout) and the decode of 64 controls from ``decided``
+and ``decision``, with its fanout buffers.
+
+Two changes of the RTL were tried on copies, outside the product. Both pass the sequencer bench in Icarus. A
+registered thermometer of ``decided`` with a registered ``decided != 0`` gave -0.22 ns at 37.4 uA. The 64 driver
+controls decoded from the next state and registered on the falling edge, with ``smp`` selecting the sampling levels
+after them, gave +0.31 ns (setup at slow) at 63.7 uA, against 34.7 uA for the present RTL. Routing DRC, antennas and
+the slew, capacitance and fanout limits were clean in every run.
+
+The power-down leakage is taken from sky130_fd_sc_hd__ff_100C_1v95, the kit's fast, hot view at its highest supply,
+with every net's state from a gate-level simulation with pd asserted. It is 3.6 uW (1.85 uA at 1.95 V), about 2,800
+times the typical view's figure, because the kit's typical view gives near-zero leakage for every cell.

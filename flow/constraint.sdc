@@ -14,21 +14,20 @@ set_load 0.005 [all_outputs]
 set_max_transition 1.5 [current_design]
 set_max_fanout 12 [current_design]
 
-# The comparator's clock is gated from this macro's clk pin outside it, and its
-# result arrives at most 15 ns after that edge at the slow corner.
+# the comparator's clock is gated from this macro's clk pin outside it, and its
+# result arrives at most 15 ns after that edge at the slow corner
 set_input_delay -clock clk -max 15.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.5 [get_ports cmp]
 
-# Controls that change on the falling edge must reach the drivers' gate buffers
-# within 3.25 ns, so that the DAC has the 27 ns after its control ramp that the
-# driver settling bench allows before the next rising edge evaluates.
+# controls that change on the falling edge must reach the drivers' gate buffers
+# within 3.25 ns, which leaves the DAC the 27 ns after its 1 ns control ramp that
+# the driver settling bench allows before the next rising edge evaluates
 set_output_delay -clock clk -max 28.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# pd is asserted asynchronously and released through the two-stage synchroniser.
-# Every other register holds its reset value for two edges after release, so its
-# spread to the reset pins is bounded to 10 ns and its hold and removal are not
-# checked.
+# pd is asserted asynchronously and released through the two-stage synchroniser,
+# and every other register holds its reset value for two edges after release, so
+# pd is bounded to 10 ns at the reset pins and its hold and removal are not checked
 set_input_delay -clock clk 0.0 [get_ports pd]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]

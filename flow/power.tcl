@@ -12,7 +12,6 @@ report_power -digits 6
 
 # design_power gives internal, switching, leakage and total, in W
 set power [lrange [sta::design_power [sta::cmd_scene]] 0 3]
-set pins [llength [get_pins -hierarchical *]]
 set report [open $::env(REPORT) w]
 puts $report "liberty = [file tail $::env(LIB)]"
 puts $report "vcd = [file tail $::env(VCD)]"

@@ -15,8 +15,8 @@ module power_tb;
   sequencer dut (.*);
 
   // ideal comparator on a tone near Nyquist, 95% of full scale
-  // A conversion's k-th decision is bit 10-k of the code that the tone gives
-  // when its sampling ends, which is what an exact comparator returns.
+  // a conversion's k-th decision is bit 10-k of the tone's code, which is what
+  // an exact comparator returns
   int conversion = 0;
   int decision = 0;
   int codes[CONVERSIONS + 2];

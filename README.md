@@ -46,7 +46,14 @@ for the mismatch rows), or by `signoff run signoff/dac_array.toml` for the drawn
 | top_parasitic (drawn array, extracted) | at most 30 fF | 23.9 | 23.9 | 23.9 | dac_parasitic |
 | dac_dnl (drawn array, extracted), 3 sigma of 30 samples | at most 0.5 LSB | 0.108 | | | dac_mismatch |
 | sndr, sndr_stretch, model_agreement | | not built | | | model |
-| logic_bench, flow_slack, flow_violations, sequencer_leakage | | not built | | | logic, flow |
+| logic_bench | | not built | | | logic |
+| flow_slack (routed, worst of setup and hold at the slow and fast Liberty, 5% derate) | at least 0 ns | -0.80 | | | flow |
+| flow_violations (routed: router DRC, antennas, slew, capacitance, fanout, unconstrained paths) | 0 | 0 | | | flow |
+| sequencer_leakage (stretch, routed, pd asserted, ff_100C_1v95 Liberty) | | 3607 nW | | | flow |
+
+The flow figures come from `scripts/flow.sh`, the kit's stock OpenROAD flow on the sequencer (`make flow`), which
+also writes build/flow/sequencer_power.txt: 34.7 uA at 1.8 V from the tt Liberty, with the activity of a
+gate-level burst of 64 conversions at 1 MS/s on the routed netlist. The flow takes 2 minutes on 2 threads.
 
 The drawn array passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/dac_array.toml`.
 
@@ -101,6 +108,11 @@ The tests (measurement code, sequencer bench in Icarus, the d_cosim path in ngsp
 
     make test
 
+Route the sequencer with the kit's stock OpenROAD flow, time it at the slow and fast corners and report its power
+(results under build/flow/):
+
+    make flow
+
 Draw the capacitor array into build/layout/dac_array.gds (part of `make all`), and run each block's shortest bench
 at the crossings of the specification's ranges:
 
@@ -122,6 +134,7 @@ are listed there too. CI (`.ci/run`) builds everything, runs the tests and runs 
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the generated top level and capacitor array |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| flow/ | the sequencer's flow configuration, constraints, timing and power scripts |
 | benches/ | ngspice decks that `signoff` runs |
 | guasar/ | measurement code of the adc bench |
 | sizing/ | gm/ID, on-resistance and delay tables from kit sweeps |
@@ -132,5 +145,5 @@ are listed there too. CI (`.ci/run`) builds everything, runs the tests and runs 
 
 ## Tools
 
-ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy, gdstk and pytest,
+ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Magic, netgen, KLayout, Python 3 with numpy, scipy, gdstk and pytest,
 and `signoff`. The kit is read from `$PDK_ROOT/sky130A`.
