@@ -3,7 +3,7 @@ CONFIG := signoff/guasar.toml
 
 .PHONY: all tables netlists layout test adc-tt signoff crossings clean
 
-all: tables netlists cosim layout
+all: tables netlists cosim layout flow
 
 include mk/sequencer.mk
 include mk/model.mk

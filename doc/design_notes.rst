@@ -574,3 +574,41 @@ power-down assertions in mid-conversion released at 16 phases of the clock. pd r
 Under the planted fault that raises dvalid only for a new code, the bench first ran into its time limit of 2 ms
 and printed only its failure count, and the runner rejected the missing summary, so the fault ended in a crash
 and not in a failing row. The time-limit branch now prints the whole summary.
+
+Sequencer flow
+--------------
+
+``make flow`` runs the kit's stock OpenROAD flow on the sequencer for sky130hd (scripts/flow.sh, flow/). The flow
+repairs against sky130_fd_sc_hd__ss_n40C_1v60 and ff_n40C_1v95, which are then timed again on the routed layout, one
+Liberty a session, with the SPEF of the flow's own extraction and the 5% derate of flow/constraint.sdc. The kit's
+slow views nearest the 1.7 V end of the supply range are at 1.60 V and 1.76 V, and only the 1.60 V view bounds it,
+so the flow signs off against that one. ss_100C_1v60 gave -0.42 ns against -0.80 ns on the first routed layout.
+
+A control that changes on the falling edge first had 3.25 ns from the clk pin to its port, which left the DAC the
+27 ns after its control ramp that the driver settling bench then allowed. The plan gives the DAC step the low half
+cycle less the logic, bridge and dead-time delays, about 27 ns. The output delay is now 27 ns, so the logic has
+4.25 ns, and the driver settling bench reads the top plate 26 ns after the control ramp, 27 ns after the port
+changes. The driver_settling row is then 0.0073 LSB at ss_cold against 0.0047 LSB before (dac_driver bench).
+
+The first routed layout missed that budget by 1.26 ns at the slow corner. The decode of ``decided != 0`` was an
+or4_1, 1.5 ns at ss, -40 C and 1.6 V, and the ports had clkdlybuf4s15 delay cells as buffers, which the flow cannot
+resize because the platform keeps each cell's footprint. The four-high OR and NOR cells are now excluded, the ports
+get buf_2, and abc maps against 2 ns instead of the period. The slack is -0.80 ns. What remains is the clock tree
+(0.85 ns), the falling-edge register (about 1.1 ns with its fanout) and the decode of 64 controls from ``decided``
+and ``decision``, with its fanout buffers.
+
+With the 4.25 ns output budget the routed sequencer has +0.235 ns of setup slack at ss_n40C_1v60 and +0.156 ns
+of hold slack at ff_n40C_1v95, with no routing, antenna or limit violation (``make flow``, 1.5 minutes). The
+whole-macro benches co-simulate the RTL with about 0.3 ns from the clock to the bridges' outputs, so at ss_cold they
+give the DAC up to about 4 ns more than the routed sequencer does. The driver_settling row covers the 27 ns step
+on transistors.
+
+Two changes of the RTL were tried on copies, outside the product. Both pass the sequencer bench in Icarus. A
+registered thermometer of ``decided`` with a registered ``decided != 0`` gave -0.22 ns at 37.4 uA. The 64 driver
+controls decoded from the next state and registered on the falling edge, with ``smp`` selecting the sampling levels
+after them, gave +0.31 ns (setup at slow) at 63.7 uA, against 34.7 uA for the present RTL. Routing DRC, antennas and
+the slew, capacitance and fanout limits were clean in every run.
+
+The power-down leakage is taken from sky130_fd_sc_hd__ff_100C_1v95, the kit's fast, hot view at its highest supply,
+with every net's state from a gate-level simulation with pd asserted. It is 3.6 uW (1.85 uA at 1.95 V), about 2,800
+times the typical view's figure, because the kit's typical view gives near-zero leakage for every cell.
