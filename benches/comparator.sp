@@ -91,6 +91,9 @@ xloadn outn 0 0 ctl ctl loadn sky130_fd_sc_hd__buf_1
 * 20 mV at the latch input either way. The tighter one adds little run time.
 .option reltol=1e-4
 
+* mismatch samples run the offset search alone, see below
+.csparam mismatch = {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(clkc) v(outp) v(outn) v(top) v(bottom) v(cm) v(inp) v(avdd) v(track) i(vavdd) i(vsense)
@@ -154,6 +157,10 @@ end
 set trip = "$&trip"
 let halflsb = v(track)[0] / 512 / $ratio
 set halflsb = "$&halflsb"
+
+* The frames below feed rows that are judged at the nominal corners, so a mismatch sample stops
+* after its offset. That saves a quarter of each of the 90 sample runs.
+if mismatch eq 0
 
 * one frame of decisions 0.5 lsb either side of the trip point, alternating
 alter va dc = $trip
@@ -308,6 +315,8 @@ while index le 10
 end
 if found eq 1
   echo "recovery_errors = $&errors"
+end
+
 end
 .endc
 
