@@ -612,3 +612,14 @@ the slew, capacitance and fanout limits were clean in every run.
 The power-down leakage is taken from sky130_fd_sc_hd__ff_100C_1v95, the kit's fast, hot view at its highest supply,
 with every net's state from a gate-level simulation with pd asserted. It is 3.6 uW (1.85 uA at 1.95 V), about 2,800
 times the typical view's figure, because the kit's typical view gives near-zero leakage for every cell.
+
+Solver of the whole-macro benches
+---------------------------------
+
+A copy of the adc deck cut at 2.2 us ran 146 s at tt with ngspice's default solver and 108 s with KLU
+(``.options klu``), with 3527 and 3541 time points. The two runs agree to 20 nV in the median on the top plates
+and differ by up to 66 mV only within a fraction of a nanosecond of a switching edge. The first code (input
+-486.5 LSB) read 24 with the default solver and 25 with KLU. That input lies within a tenth of an LSB of a code
+edge, because the top-plate parasitic moves a full-scale input by about 0.57 LSB, so either reading is inside the
+simulation's accuracy. The adc deck and the agreement bench's transient use KLU. Noise runs keep the default
+solver, since KLU breaks .noise.
