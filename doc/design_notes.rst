@@ -559,7 +559,9 @@ A figure well below 0.1 LSB at the worst code needs about 130000 conversions (``
 roughly 16 minutes in Icarus. The model command therefore runs its 16384-conversion ramp without the model's
 noise. Each width is then read to 1/16 LSB, and with the nominal parameters the worst DNL is -0.043 LSB and the
 worst INL 0.035 LSB. A tracking step of 4 ns on that ramp gave the same record as 0.5 ns and 16 ns
-(2048 conversions, hand runs) and cut the ramp from 14 s to 5 s.
+(2048 conversions, hand runs) and cut the ramp from 14 s to 5 s. On the sine, with the block runs' parameters
+of ss_cold, steps of 0.5, 1 and 2 ns gave SNDRs of 61.352, 61.352 and 61.348 dB and SFDRs of 83.76, 83.77 and
+83.66 dB in 40, 26 and 18 s, and the model now tracks in steps of 1 ns.
 
 Logic bench
 -----------

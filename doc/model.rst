@@ -11,7 +11,7 @@ Analog part
 While smp is high each top plate follows its input through the source resistance and the sampling switch into
 the side's total capacitance, C_side, the sum of the 16 group capacitances and cap_top. The switch's on-resistance
 is interpolated in the switch table at the switch input, which lies between source and top plate in the ratio of
-the two resistances. The tracking is integrated in steps of 0.5 ns, each solved exactly for an input that is
+the two resistances. The tracking is integrated in steps of 1 ns, each solved exactly for an input that is
 linear over the step, so the signal dependence of Ron appears as distortion of a fast input. The sample is held
 at the falling edge of smp, and kT/C noise of rms sqrt(k T / C_side) is added to each side.
 
@@ -120,6 +120,6 @@ inputs and the records of a sine or ramp.
 parameters by default (``MODEL_PARAMETERS=FILE`` to change) and write doc/model_spectrum.rst and
 doc/model_histogram.rst with their plots, failures too. They are not part of CI.
 
-Icarus needs about 7 ms of CPU a conversion with 0.5 ns tracking steps and about 2 ms with 4 ns steps, so the
-4096-sample sine takes about 36 s and the ramp of 16384 conversions about 35 s. The full histogram with noise
+Icarus needs about 10 ms of CPU a conversion with 0.5 ns tracking steps, 6 ms with 1 ns steps and about 2 ms
+with 4 ns steps, so the 4096-sample sine takes about 26 s and the ramp of 16384 conversions about 35 s. The full histogram with noise
 takes about 16 minutes.

@@ -10,7 +10,7 @@ module guasar_model (
   `include "model_parameters.svh"
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam real STEP_NS = 0.5;
+  localparam real STEP_NS = 1.0;
   localparam real DECISION_NS = 2.0;
   localparam real SETTLED_TAUS = 30.0;
   localparam int  P = 0;
