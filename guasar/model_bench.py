@@ -1,0 +1,238 @@
+"""The model bench: block runs at the corner and mismatch sample, the model's parameter file, then the model."""
+
+import argparse
+import importlib.util
+import math
+import sys
+
+from guasar import blocks, measure, settling
+
+GROUPS = [f"{half}{index}" for half in "hl" for index in range(1, 9)]
+SIDES = ("p", "n")
+SWITCH_POINTS = 9
+SOURCE_OHM = 200
+TOP_WIRE_F = 4e-15
+TCLK = 62.5e-9
+DRIVER_NAMES = ["r", "g", "bottom", "top", "vref"]
+VCM_NAMES = ["vcm", "g", "bottom", "vref"]
+
+
+def dac_groups(setting):
+    text, seconds = blocks.run_deck(blocks.write_deck(setting, "dac_groups"))
+    found = blocks.figures(text)
+    values = {}
+    for side in SIDES:
+        names = [f"cap{side}{group}" for group in GROUPS]
+        for group, value in zip(GROUPS, blocks.require(found, names, "dac_groups")):
+            values[f"cap_{side}_{group}"] = value
+        values[f"array_{side}_top"], = blocks.require(found, [f"array{side}"], "dac_groups")
+    bad = [name for name, value in values.items() if not value > 0]
+    if bad:
+        raise blocks.BenchError(f"dac_groups: {', '.join(bad)} is not positive")
+    return values, seconds
+
+
+def comparator(setting):
+    text, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_offset"))
+    offset, cinp, cinn = blocks.require(blocks.figures(text), ["offset_v", "cinp", "cinn"], "comparator_offset")
+    if not abs(offset) < 28e-3 or not 1e-15 < cinp < 1e-12 or not 1e-15 < cinn < 1e-12:
+        raise blocks.BenchError(f"comparator_offset: offset {offset * 1e3:.3f} mV or input capacitance out of range")
+    return {"comparator_offset_v": offset, "comparator_cin_p": cinp, "comparator_cin_n": cinn}, seconds
+
+
+def comparator_noise(setting):
+    text, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_noise"))
+    noise, = blocks.require(blocks.figures(text), ["noise_az_v"], "comparator_noise")
+    if not 0 < noise < 0.1:
+        raise blocks.BenchError(f"comparator_noise: {noise} V rms is out of range")
+    return {"comparator_noise_v": noise}, seconds
+
+
+def switch(setting):
+    text, seconds = blocks.run_deck(blocks.write_deck(setting, "switch"))
+    found = blocks.figures(text)
+    inputs = blocks.require(found, [f"vin{index}" for index in range(SWITCH_POINTS)], "switch")
+    resistances = blocks.require(found, [f"ron{index}" for index in range(SWITCH_POINTS)], "switch")
+    off, = blocks.require(found, ["coff_f"], "switch")
+    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise blocks.BenchError("switch: the input levels do not ascend")
+    if abs(inputs[0]) > 1e-3 or abs(inputs[-1] - setting.vref) > 1e-3:
+        raise blocks.BenchError(f"switch: the input levels run from {inputs[0]} to {inputs[-1]} V, not 0 to vref")
+    if not all(0 < value < 1e4 for value in resistances) or not 0 < off < 1e-12:
+        raise blocks.BenchError("switch: on-resistance or off capacitance out of range")
+    values = {f"switch_vin_{index}": value for index, value in enumerate(inputs)}
+    values.update({f"switch_ron_{index}": value for index, value in enumerate(resistances)})
+    values["switch_off"] = off
+    return values, seconds
+
+
+def driver(setting):
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "driver"))
+    columns = measure.read_wrdata(setting.folder / "driver.txt", DRIVER_NAMES)
+    return driver_moves(columns, setting.vdd), seconds
+
+
+def driver_moves(columns, vdd):
+    """Delay and time constant of each move of the 64-unit driver. The deck's selects change on falling clock
+    edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls), vcm to vref (r rises)."""
+    time, half = columns["time"], vdd / 2
+    edges = {
+        "vcm_from_vref": measure.crossings(time, columns["r"], half, rising=False),
+        "ground": measure.crossings(time, columns["g"], half, rising=True),
+        "vcm_from_ground": measure.crossings(time, columns["g"], half, rising=False),
+        "vref": measure.crossings(time, columns["r"], half, rising=True),
+    }
+    moves = {}
+    for name, found in edges.items():
+        if len(found) != 1:
+            raise blocks.BenchError(f"driver: {len(found)} select edges for the move to {name}, expected 1")
+        moves[name] = settling.step_settling(time, columns["bottom"], found[0], found[0] + 0.88 * TCLK)
+    return {
+        "driver_tau_vref_s": moves["vref"][1],
+        "driver_tau_ground_s": moves["ground"][1],
+        "driver_tau_vcm_s": max(moves["vcm_from_vref"][1], moves["vcm_from_ground"][1]),
+        "driver_delay_s": max(delay for delay, _ in moves.values()),
+    }
+
+
+def vcm(setting):
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "vcm"))
+    columns = measure.read_wrdata(setting.folder / "vcm.txt", VCM_NAMES)
+    return vcm_recovery(columns, setting.vdd), seconds
+
+
+def vcm_recovery(columns, vdd, window=100e-9):
+    """vcm at rest over the window before the kick (g falls), its recovery time constant and overshoot."""
+    time = columns["time"]
+    kicks = measure.crossings(time, columns["g"], vdd / 2, rising=False)
+    if len(kicks) != 1:
+        raise blocks.BenchError(f"vcm: {len(kicks)} kicks, expected 1")
+    early = settling.mean(time, columns["vcm"], time[0], time[0] + window)
+    rest = settling.mean(time, columns["vcm"], kicks[0] - window, kicks[0])
+    if abs(rest - early) > 0.2e-3:
+        raise blocks.BenchError(f"vcm: moves by {abs(rest - early) * 1e3:.3f} mV before the kick, so it is not at rest")
+    tau, overshoot = settling.recovery(time, columns["vcm"], kicks[0], rest)
+    return {"vcm_v": rest, "vcm_tau_s": tau, "vcm_overshoot": overshoot}
+
+
+RUNS = [("dac_groups", dac_groups), ("comparator_offset", comparator), ("comparator_noise", comparator_noise),
+        ("switch", switch), ("driver", driver), ("vcm", vcm)]
+
+
+def block_runs(setting):
+    """Every block run's results in one dict, and each run's CPU seconds."""
+    values, times = {}, {}
+    for name, run in RUNS:
+        found, seconds = run(setting)
+        values.update(found)
+        times[name] = seconds
+    return values, times
+
+
+def parameters(values, setting):
+    """The model's parameter file entries, in the file's order."""
+    try:
+        found = {"vdd": setting.vdd, "vref": setting.vref, "temp_c": setting.temp}
+        for side in SIDES:
+            for group in GROUPS:
+                found[f"cap_{side}_{group}"] = values[f"cap_{side}_{group}"]
+        for side in SIDES:
+            found[f"cap_{side}_top"] = (values[f"array_{side}_top"] + values["switch_off"]
+                                        + values[f"comparator_cin_{side}"] + TOP_WIRE_F)
+        for index in range(SWITCH_POINTS):
+            found[f"switch_vin_{index}"] = values[f"switch_vin_{index}"]
+        for index in range(SWITCH_POINTS):
+            found[f"switch_ron_{index}"] = values[f"switch_ron_{index}"]
+        for name in ("comparator_offset_v", "comparator_noise_v", "driver_tau_vref_s", "driver_tau_ground_s",
+                     "driver_tau_vcm_s", "driver_delay_s", "vcm_v", "vcm_tau_s"):
+            found[name] = values[name]
+    except KeyError as error:
+        raise blocks.BenchError(f"no block run gave {error.args[0]}") from None
+    found["source_ohm"] = SOURCE_OHM
+    return found
+
+
+def write_parameters(path, values, setting):
+    sample = "no mismatch" if setting.seed is None else f"mismatch sample {setting.seed}"
+    lines = [
+        f"# block runs at {setting.corner}, {sample}: extracted dac_array, schematics of the other blocks",
+        "# cap_*_top: array top plate to avss, switch output side when off, comparator input, 4 fF estimated wire",
+        "# comparator_noise_v: an estimate from .noise, with the auto-zero sample",
+        "# driver_*: 64-unit group through its driver, single pole fitted to the 90% and 99.9% points of each move",
+        "# vcm_tau_s: slowest exponential from the peak that bounds the recovery after a one-unit kick",
+    ]
+    for name, value in parameters(values, setting).items():
+        if not math.isfinite(value):
+            raise blocks.BenchError(f"parameter {name} is not a number")
+        lines.append(f"{name} = {value:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def block_figures(values, setting):
+    """Block figures in the units that the bench prints. A group's error in units is its error in LSB."""
+    worst_group = 0.0
+    for side in SIDES:
+        total = sum(values[f"cap_{side}_{group}"] for group in GROUPS)
+        for group, weight in zip(GROUPS, [64, 32, 16, 8, 4, 2, 1, 1] * 2):
+            error = values[f"cap_{side}_{group}"] / (total / 256) - weight
+            worst_group = max(worst_group, abs(error))
+    ron = [values[f"switch_ron_{index}"] for index in range(SWITCH_POINTS)]
+    return {
+        "comparator_offset_mv": values["comparator_offset_v"] * 1e3,
+        "comparator_noise_uv": values["comparator_noise_v"] * 1e6,
+        "comparator_cin_p_ff": values["comparator_cin_p"] * 1e15,
+        "comparator_cin_n_ff": values["comparator_cin_n"] * 1e15,
+        "top_parasitic_p_ff": values["array_p_top"] * 1e15,
+        "top_parasitic_n_ff": values["array_n_top"] * 1e15,
+        "worst_group_error_lsb": worst_group,
+        "switch_ron_max_ohm": max(ron),
+        "switch_off_ff": values["switch_off"] * 1e15,
+        "driver_tau_vref_ns": values["driver_tau_vref_s"] * 1e9,
+        "driver_tau_ground_ns": values["driver_tau_ground_s"] * 1e9,
+        "driver_tau_vcm_ns": values["driver_tau_vcm_s"] * 1e9,
+        "driver_delay_ns": values["driver_delay_s"] * 1e9,
+        "vcm_error_mv": (values["vcm_v"] - setting.vref / 2) * 1e3,
+        "vcm_tau_ns": values["vcm_tau_s"] * 1e9,
+        "vcm_overshoot_pct": values["vcm_overshoot"] * 100,
+    }
+
+
+def runner():
+    if importlib.util.find_spec("guasar.model") is None:
+        raise blocks.BenchError("the model runner guasar.model is not in this tree; --parameters-only runs the blocks alone")
+    return importlib.import_module("guasar.model")
+
+
+def model_codes(path, inputs, setting):
+    """The model's codes for the given differential inputs, one conversion each after a power-down release."""
+    model = runner()
+    found = model.run_dc(model.read_parameters(path), inputs, setting.folder, 1 if setting.seed is None else setting.seed)
+    return [int(code) for code in found]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters-only", action="store_true", help="run the blocks and write the parameter file only")
+    options = parser.parse_args(arguments)
+    setting = blocks.Setting()
+
+    values, times = block_runs(setting)
+    path = write_parameters(setting.folder / "parameters.txt", values, setting)
+    for name, seconds in times.items():
+        print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
+    for name, value in block_figures(values, setting).items():
+        print(f"{name} = {value:.6g}")
+    print("comparator_noise_uv is an estimate from .noise")
+    if options.parameters_only:
+        return
+
+    runner()
+    raise blocks.BenchError("the model's SNDR, DNL and INL are not joined to this bench yet")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BenchError, measure.MeasureError) as error:
+        sys.exit(f"model bench: {error}")

@@ -1,0 +1,228 @@
+import math
+
+import numpy as np
+import pytest
+
+from guasar import agreement, blocks, model_bench, settling
+from guasar.measure import MeasureError
+
+VDD = 1.8
+VREF = 1.2
+
+# every name of the model's parameter file
+PARAMETER_NAMES = (["vdd", "vref", "temp_c"]
+                   + [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for index in range(1, 9)]
+                   + ["cap_p_top", "cap_n_top"]
+                   + [f"switch_vin_{index}" for index in range(9)] + [f"switch_ron_{index}" for index in range(9)]
+                   + ["comparator_offset_v", "comparator_noise_v", "driver_tau_vref_s", "driver_tau_ground_s",
+                      "driver_tau_vcm_s", "driver_delay_s", "vcm_v", "vcm_tau_s", "source_ohm"])
+
+
+def step(time, edge, delay, tau, initial, final):
+    moved = np.clip(time - edge - delay, 0, None)
+    return final + (initial - final) * np.exp(-moved / tau)
+
+
+def test_step_settling_finds_delay_and_tau_of_a_rising_step():
+    time = np.arange(0, 100e-9, 0.01e-9)
+    values = step(time, 20e-9, 2.2e-9, 1.6e-9, 0.6, 1.2)
+    delay, tau = settling.step_settling(time, values, 20e-9, 75e-9)
+    assert delay == pytest.approx(2.2e-9, rel=0.01)
+    assert tau == pytest.approx(1.6e-9, rel=0.01)
+
+
+def test_step_settling_finds_delay_and_tau_of_a_falling_step():
+    time = np.arange(0, 100e-9, 0.01e-9)
+    values = step(time, 20e-9, 0.8e-9, 3.2e-9, 0.6, 0.0)
+    delay, tau = settling.step_settling(time, values, 20e-9, 75e-9)
+    assert delay == pytest.approx(0.8e-9, rel=0.02)
+    assert tau == pytest.approx(3.2e-9, rel=0.01)
+
+
+def test_step_settling_fails_on_an_edge_after_the_move():
+    time = np.arange(0, 100e-9, 0.01e-9)
+    values = step(time, 20e-9, 2e-9, 1.6e-9, 0.6, 1.2)
+    with pytest.raises(MeasureError):
+        settling.step_settling(time, values, 60e-9, 99e-9)
+
+
+def test_step_settling_fails_on_a_record_cut_before_the_tail():
+    time = np.arange(0, 30e-9, 0.01e-9)
+    values = step(time, 20e-9, 2e-9, 1.6e-9, 0.6, 1.2)
+    with pytest.raises(MeasureError):
+        settling.step_settling(time, values, 20e-9, 50e-9)
+
+
+def driver_record(taus):
+    """Selects as the driver deck gives them, with the bottom plate moving after each edge."""
+    tclk = 62.5e-9
+    time = np.arange(0, 375e-9, 0.02e-9)
+    edges = [1.5 * tclk, 2.5 * tclk, 3.5 * tclk, 4.5 * tclk]
+    levels = [VREF, VREF / 2, 0.0, VREF / 2, VREF]
+    r = np.where((time < edges[0]) | (time >= edges[3]), VDD, 0.0)
+    g = np.where((time >= edges[1]) & (time < edges[2]), VDD, 0.0)
+    bottom = np.full_like(time, VREF)
+    for index, edge in enumerate(edges):
+        after = time >= edge
+        bottom[after] = step(time[after], edge, 1.0e-9 + 0.1e-9 * index, taus[index], levels[index], levels[index + 1])
+    return {"time": time, "r": r, "g": g, "bottom": bottom, "top": bottom / 2, "vref": np.full_like(time, VREF)}
+
+
+def test_driver_moves_are_told_apart():
+    found = model_bench.driver_moves(driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9]), VDD)
+    assert found["driver_tau_vref_s"] == pytest.approx(1.65e-9, rel=0.01)
+    assert found["driver_tau_ground_s"] == pytest.approx(2.1e-9, rel=0.01)
+    assert found["driver_tau_vcm_s"] == pytest.approx(1.7e-9, rel=0.01)
+    assert found["driver_delay_s"] == pytest.approx(1.3e-9, rel=0.02)
+
+
+def test_driver_vcm_takes_the_slower_move_in_either_order():
+    first = model_bench.driver_moves(driver_record([2.4e-9, 2.0e-9, 1.2e-9, 1.6e-9]), VDD)
+    second = model_bench.driver_moves(driver_record([1.2e-9, 2.0e-9, 2.4e-9, 1.6e-9]), VDD)
+    assert first["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
+    assert second["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
+
+
+def test_driver_fails_on_a_missing_edge():
+    record = driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9])
+    record["g"][:] = 0.0
+    with pytest.raises(blocks.BenchError):
+        model_bench.driver_moves(record, VDD)
+
+
+def vcm_record(tau, ring=0.0, end=2.3e-6, rest=0.6003):
+    time = np.arange(0, end, 0.2e-9)
+    kick = 300e-9
+    start = kick + 0.5e-9
+    moved = np.clip(time - start, 0, None)
+    deviation = -0.01 * np.exp(-moved / tau) * np.cos(ring * moved)
+    vcm = np.where(time < start, rest, rest + deviation)
+    g = np.where(time < kick, VDD, 0.0)
+    return {"time": time, "vcm": vcm, "g": g, "bottom": np.zeros_like(time), "vref": np.full_like(time, VREF)}
+
+
+def test_vcm_recovery_of_a_single_pole():
+    found = model_bench.vcm_recovery(vcm_record(50e-9), VDD)
+    assert found["vcm_v"] == pytest.approx(0.6003, abs=1e-6)
+    assert found["vcm_tau_s"] == pytest.approx(50e-9, rel=0.01)
+    assert found["vcm_overshoot"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_vcm_recovery_bounds_a_ringing_response():
+    found = model_bench.vcm_recovery(vcm_record(50e-9, ring=2 * math.pi / 80e-9), VDD)
+    assert found["vcm_tau_s"] == pytest.approx(50e-9, rel=0.05)
+    assert 0.4 < found["vcm_overshoot"] < 0.6
+
+
+def test_vcm_recovery_fails_on_a_record_cut_short():
+    with pytest.raises(MeasureError):
+        model_bench.vcm_recovery(vcm_record(50e-9, end=400e-9), VDD)
+
+
+def test_vcm_recovery_fails_when_vcm_drifts_before_the_kick():
+    record = vcm_record(50e-9)
+    record["vcm"] = record["vcm"] + np.where(record["time"] < 300e-9, record["time"] * 1e3 * 1e-3 / 100e-9, 0.0)
+    with pytest.raises(blocks.BenchError):
+        model_bench.vcm_recovery(record, VDD)
+
+
+def test_figures_reads_numbers_and_skips_text():
+    text = "Circuit: x\noffset_v = -1.25E-04\ncin_f = 1.8e-14\nbad = nan-ish\nlabel = text\n  vin3 = 0.45\n"
+    found = blocks.figures(text)
+    assert found == {"offset_v": -1.25e-4, "cin_f": 1.8e-14, "vin3": 0.45}
+
+
+def test_require_fails_on_a_missing_or_garbled_figure():
+    found = blocks.figures("offset_v = 1e-4\nnoise_v = nan\n")
+    assert blocks.require(found, ["offset_v"], "deck") == [1e-4]
+    with pytest.raises(blocks.BenchError):
+        blocks.require(found, ["offset_v", "cin_f"], "deck")
+    with pytest.raises(blocks.BenchError):
+        blocks.require(found, ["noise_v"], "deck")
+
+
+def test_setting_fails_outside_signoff(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        blocks.Setting({"SIGNOFF_DIR": str(tmp_path)})
+
+
+def setting(tmp_path, seed="3"):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return blocks.Setting({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                           "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.7", "SIGNOFF_VREF": "1.2",
+                           "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": seed})
+
+
+def block_values():
+    values = {f"cap_{side}_{half}{index}": weight * 133e-15 for side in "pn" for half in "hl"
+              for index, weight in zip(range(1, 9), [64, 32, 16, 8, 4, 2, 1, 1])}
+    values.update({"array_p_top": 24e-15, "array_n_top": 25e-15, "switch_off": 18e-15,
+                   "comparator_cin_p": 19e-15, "comparator_cin_n": 20e-15})
+    values.update({f"switch_vin_{index}": index * 0.15 for index in range(9)})
+    values.update({f"switch_ron_{index}": 35 + index for index in range(9)})
+    values.update({"comparator_offset_v": -2e-4, "comparator_noise_v": 2.7e-4, "driver_tau_vref_s": 1.6e-9,
+                   "driver_tau_ground_s": 2.1e-9, "driver_tau_vcm_s": 1.6e-9, "driver_delay_s": 2.2e-9,
+                   "vcm_v": 0.6003, "vcm_tau_s": 53e-9, "vcm_overshoot": 0.13})
+    return values
+
+
+def read(path):
+    entries = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split("=")
+        assert name.strip() not in entries
+        entries[name.strip()] = float(value)
+    return entries
+
+
+def test_parameter_file_holds_every_name_once(tmp_path):
+    path = model_bench.write_parameters(tmp_path / "parameters.txt", block_values(), setting(tmp_path))
+    entries = read(path)
+    assert list(entries) == PARAMETER_NAMES
+    assert entries["temp_c"] == -40
+    assert entries["vdd"] == 1.7
+    assert entries["cap_p_top"] == pytest.approx((24 + 18 + 19 + 4) * 1e-15)
+    assert entries["cap_n_top"] == pytest.approx((25 + 18 + 20 + 4) * 1e-15)
+    assert entries["comparator_offset_v"] == -2e-4
+    assert entries["source_ohm"] == 200
+
+
+def test_parameter_file_fails_on_a_missing_block_value(tmp_path):
+    values = block_values()
+    del values["driver_delay_s"]
+    with pytest.raises(blocks.BenchError):
+        model_bench.write_parameters(tmp_path / "parameters.txt", values, setting(tmp_path))
+
+
+def test_parameter_file_fails_on_a_value_that_is_not_a_number(tmp_path):
+    values = block_values()
+    values["vcm_tau_s"] = float("nan")
+    with pytest.raises(blocks.BenchError):
+        model_bench.write_parameters(tmp_path / "parameters.txt", values, setting(tmp_path))
+
+
+def test_largest_difference_in_either_order():
+    assert agreement.largest_difference([25, 205, 410, 563, 767, 998], [25, 204, 410, 563, 767, 998]) == 1
+    assert agreement.largest_difference([25, 204, 410, 563, 767, 998], [25, 205, 410, 566, 767, 998]) == 3
+    assert agreement.largest_difference([25, 205, 410, 566, 767, 998], [25, 204, 410, 563, 767, 998]) == 3
+
+
+def test_largest_difference_fails_on_a_missing_code():
+    with pytest.raises(blocks.BenchError):
+        agreement.largest_difference([25, 205, 410, 563, 767], [25, 205, 410, 563, 767, 998])
+
+
+def test_top_level_defines_each_block_once(tmp_path):
+    text = agreement.top_level(setting(tmp_path)).read_text()
+    assert ".include" not in text.lower()
+    assert "$ROOT" not in text
+    assert str(blocks.ROOT / "build" / "cosim" / "sequencer.so") in text
+    for name in ("guasar", "sequencer"):
+        assert text.lower().count(f".subckt {name} ") == 1
+    for name in ("dac_array", "comparator", "bootstrap_switch", "dac_driver", "vcm_buffer", "bias"):
+        assert f".subckt {name} " not in text.lower()
