@@ -1,7 +1,7 @@
 """The model bench: block runs at the corner and mismatch sample, the model's parameter file, then the model."""
 
 import argparse
-import importlib.util
+import importlib
 import math
 import sys
 
@@ -73,8 +73,9 @@ def driver(setting):
 
 
 def driver_moves(columns, vdd):
-    """Delay and time constant of each move of the 64-unit driver. The deck's selects change on falling clock
-    edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls), vcm to vref (r rises)."""
+    """Time constants of the 64-unit driver's moves to each level, and the longest delay of any move. The deck's
+    selects change on falling clock edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls),
+    vcm to vref (r rises). One delay serves every move in the model, so the longest is taken."""
     time, half = columns["time"], vdd / 2
     edges = {
         "vcm_from_vref": measure.crossings(time, columns["r"], half, rising=False),
@@ -91,7 +92,7 @@ def driver_moves(columns, vdd):
         "driver_tau_vref_s": moves["vref"][1],
         "driver_tau_ground_s": moves["ground"][1],
         "driver_tau_vcm_s": max(moves["vcm_from_vref"][1], moves["vcm_from_ground"][1]),
-        "driver_delay_s": max(delay for delay, _ in moves.values()),
+        "driver_delay_s": max(0.0, *(delay for delay, _ in moves.values())),
     }
 
 
@@ -199,9 +200,12 @@ def block_figures(values, setting):
 
 
 def runner():
-    if importlib.util.find_spec("guasar.model") is None:
-        raise blocks.BenchError("the model runner guasar.model is not in this tree; --parameters-only runs the blocks alone")
-    return importlib.import_module("guasar.model")
+    try:
+        return importlib.import_module("guasar.model")
+    except ModuleNotFoundError as error:
+        if error.name != "guasar.model":
+            raise
+        raise blocks.BenchError("the model runner guasar.model is not in this tree; --parameters-only runs the blocks alone") from None
 
 
 def model_codes(path, inputs, setting):

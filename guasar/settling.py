@@ -20,7 +20,8 @@ def step_settling(time, values, edge, settled, near=0.9, far=0.999):
 
     The step runs from its value at edge to its value at settled. The time constant comes from the crossings of
     near and far of the step, and the delay puts the start of that exponential where it passes through near, so
-    the settling error of the fit equals the record's over the tail.
+    the settling error of the fit equals the record's over the tail. A step that starts faster than its tail
+    gives a negative delay.
     """
     initial = value_at(time, values, edge)
     final = value_at(time, values, settled)
@@ -38,8 +39,8 @@ def step_settling(time, values, edge, settled, near=0.9, far=0.999):
         raise MeasureError(f"the step at {edge * 1e9:.2f} ns never reaches {far:.1%}")
     tau = (second[0] - first[0]) / math.log((1 - near) / (1 - far))
     delay = first[0] - edge - tau * math.log(1 / (1 - near))
-    if not tau > 0 or delay < 0:
-        raise MeasureError(f"the step at {edge * 1e9:.2f} ns is no delayed single pole (delay {delay * 1e9:.3f} ns, tau {tau * 1e9:.3f} ns)")
+    if not tau > 0:
+        raise MeasureError(f"the step at {edge * 1e9:.2f} ns gives a time constant of {tau * 1e9:.3f} ns")
     return delay, tau
 
 

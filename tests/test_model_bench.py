@@ -1,4 +1,6 @@
 import math
+import sys
+import types
 
 import numpy as np
 import pytest
@@ -53,7 +55,7 @@ def test_step_settling_fails_on_a_record_cut_before_the_tail():
         settling.step_settling(time, values, 20e-9, 50e-9)
 
 
-def driver_record(taus):
+def driver_record(taus, delays=(1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9)):
     """Selects as the driver deck gives them, with the bottom plate moving after each edge."""
     tclk = 62.5e-9
     time = np.arange(0, 375e-9, 0.02e-9)
@@ -64,7 +66,7 @@ def driver_record(taus):
     bottom = np.full_like(time, VREF)
     for index, edge in enumerate(edges):
         after = time >= edge
-        bottom[after] = step(time[after], edge, 1.0e-9 + 0.1e-9 * index, taus[index], levels[index], levels[index + 1])
+        bottom[after] = step(time[after], edge, delays[index], taus[index], levels[index], levels[index + 1])
     return {"time": time, "r": r, "g": g, "bottom": bottom, "top": bottom / 2, "vref": np.full_like(time, VREF)}
 
 
@@ -81,6 +83,14 @@ def test_driver_vcm_takes_the_slower_move_in_either_order():
     second = model_bench.driver_moves(driver_record([1.2e-9, 2.0e-9, 2.4e-9, 1.6e-9]), VDD)
     assert first["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
     assert second["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
+
+
+def test_driver_delay_is_the_longest_in_either_order():
+    taus = [1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9]
+    first = model_bench.driver_moves(driver_record(taus, delays=(3e-9, 1e-9, 1e-9, 1e-9)), VDD)
+    second = model_bench.driver_moves(driver_record(taus, delays=(1e-9, 1e-9, 1e-9, 3e-9)), VDD)
+    assert first["driver_delay_s"] == pytest.approx(3e-9, rel=0.02)
+    assert second["driver_delay_s"] == pytest.approx(3e-9, rel=0.02)
 
 
 def test_driver_fails_on_a_missing_edge():
@@ -226,3 +236,48 @@ def test_top_level_defines_each_block_once(tmp_path):
         assert text.lower().count(f".subckt {name} ") == 1
     for name in ("dac_array", "comparator", "bootstrap_switch", "dac_driver", "vcm_buffer", "bias"):
         assert f".subckt {name} " not in text.lower()
+
+
+def agreement_run(tmp_path, monkeypatch, capsys, model_codes):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+                   "SIGNOFF_VREF": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(model_bench, "block_runs", lambda setting: (block_values(), {"dac_groups": 0.1}))
+    monkeypatch.setattr(agreement, "transistor_codes", lambda setting: ([24, 205, 410, 563, 767, 998], 1.0))
+    seen = {}
+
+    def run_dc(parameters, inputs, folder, seed):
+        seen.update(parameters=parameters, inputs=inputs, seed=seed)
+        return model_codes
+
+    fake = types.ModuleType("guasar.model")
+    fake.read_parameters = lambda path: read(path)
+    fake.run_dc = run_dc
+    monkeypatch.setitem(sys.modules, "guasar.model", fake)
+    agreement.main([])
+    return blocks.figures(capsys.readouterr().out), seen
+
+
+def test_agreement_prints_the_largest_code_difference(tmp_path, monkeypatch, capsys):
+    found, seen = agreement_run(tmp_path, monkeypatch, capsys, [25, 205, 411, 563, 767, 998])
+    assert found["max_diff_lsb"] == 1
+    assert found["diff1_lsb"] == 1 and found["diff3_lsb"] == 1 and found["diff2_lsb"] == 0
+    assert seen["seed"] == 1
+    assert seen["inputs"][0] == pytest.approx(-486.5 * 2 * VREF / 1024)
+    assert seen["inputs"][4] == pytest.approx(255.5 * 2 * VREF / 1024)
+    assert list(seen["parameters"]) == PARAMETER_NAMES
+
+
+def test_agreement_fails_when_the_model_gives_too_few_codes(tmp_path, monkeypatch, capsys):
+    with pytest.raises(blocks.BenchError):
+        agreement_run(tmp_path, monkeypatch, capsys, [25, 205, 411, 563, 767])
+
+
+def test_agreement_fails_without_the_model_runner(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "guasar.model", None)
+    with pytest.raises(blocks.BenchError):
+        model_bench.runner()

@@ -1,9 +1,11 @@
 guasar model: comparator input-referred noise, an estimate from .noise
 
-* The second stage gates float once auto-zero opens. 1 Tohm to their drains gives them an
-* operating point and opens above a few hertz, far below the noise band.
-rhold_a xdut.hold_a xdut.amp_a 1e12
-rhold_b xdut.hold_b xdut.amp_b 1e12
+* The second stage gates float once auto-zero opens. An inductor to each drain gives them their
+* auto-zero level at dc and opens below 1 Hz, far below the noise band. A 1 Tohm resistor did the
+* same at tt, but at ff_hot the gates' junction leakage dropped 0.37 V across it and the stages'
+* gain fell from about 17 to 1.1.
+lhold_a xdut.hold_a xdut.amp_a 1e12
+lhold_b xdut.hold_b xdut.amp_b 1e12
 
 * supplies and bias
 vavdd avdd 0 {vdd}
