@@ -520,3 +520,121 @@ ff_hot     1 LSB      1.55 mV     0.035         1.4376  1.913 V       84.6 uA   
 At tt and ff_hot the inputs at -0.95 and +0.95 of full scale read 24 and 999 against 25 and 998. The top plate's
 parasitic, about 48 fF with the extracted array and the 24 um switch, gives a gain error of 0.6 to 0.7 LSB there,
 and the inputs sit half an LSB from a code edge. The design review records this against the plan's 30 fF line.
+
+Block runs of the model
+-----------------------
+
+The model and agreement benches are commands (guasar/model_bench.py, guasar/agreement.py). At each corner and
+mismatch sample they write the decks of benches/model into the run's folder, each including the corner's header and
+signoff's netlist of the blocks (the extracted dac_array and the schematics of the others), and run them one at a
+time in ngspice. The results go into the model's parameter file, parameters.txt in the same folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Taken as
+   * - cap_p_*, cap_n_*
+     - dac_groups
+     - ac current from each side's driven top plate into each held group, two array instances so that each
+       side draws its own mismatch
+   * - cap_p_top, cap_n_top
+     - dac_groups, switch, comparator_offset
+     - the array's top plate to avss, plus the switch's output side in hold, the comparator's input on that
+       side and the 4 fF estimated wire load of the top level
+   * - switch_vin_*, switch_ron_*
+     - switch
+     - 10 mV held across the switch from 40 to 60 ns into each of nine 100 ns tracking phases, input 0 to vref
+       in eighths
+   * - comparator_offset_v
+     - comparator_offset
+     - trip point through the auto-zero cycle: a ramp of 0.3 mV steps over two frames (3 mV steps first where
+       it finds no trip), then one frame of 0.04 mV steps
+   * - comparator_noise_v
+     - comparator_noise
+     - .noise of both stages, referred to the input and taken twice for the auto-zero sample, an estimate
+   * - driver_tau_*, driver_delay_s
+     - driver
+     - the 64-unit driver on group h1 of an array, vref through 10 ohm: a single pole through the 90% and
+       99.9% points of each move, and the longest delay of the four moves
+   * - vcm_v, vcm_tau_s
+     - vcm
+     - vcm buffer and bias released, one unit kicked from ground to vcm with half the array on vcm: the mean
+       before the kick, and the slowest exponential from the peak that bounds the recovery once it is below
+       1/e, down to 1% of the peak
+
+The block runs of one corner and sample take 22 to 25 s of CPU, of which the comparator's ramps take 13 to 16 s.
+The agreement bench's whole-macro transient starts with a single cycle of power-down and stops after the sixth
+code, 6.6 us in all. It took 582 s of CPU at tt and gave the codes 24, 205, 410, 563, 767 and 998.
+
+Results
+~~~~~~~
+
+Block runs of the model bench (``--parameters-only``), one run a corner without mismatch, schematics with the
+extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comparator offset (mV)
+     - 0.010
+     - 0.010
+     - 0.050
+   * - comparator noise with auto-zero (uV rms), estimate from .noise
+     - 267
+     - 205
+     - 351
+   * - comparator input capacitance, p / n (fF)
+     - 18.2 / 18.5
+     - 18.1 / 17.0
+     - 19.7 / 20.3
+   * - top plate to avss in the array (fF)
+     - 23.9
+     - 23.9
+     - 23.9
+   * - switch output side in hold (fF)
+     - 17.8
+     - 19.1
+     - 16.3
+   * - switch on-resistance at vref (ohm)
+     - 42.6
+     - 43.2
+     - 45.2
+   * - driver tau to vref / ground / vcm (ns)
+     - 1.65 / 2.08 / 1.59
+     - 2.88 / 2.18 / 2.25
+     - 1.16 / 1.88 / 1.33
+   * - driver delay (ns)
+     - 2.21
+     - 6.37
+     - 1.28
+   * - vcm error against vref/2 (mV)
+     - 0.26
+     - 0.26
+     - 0.27
+   * - vcm recovery tau (ns) and overshoot (%)
+     - 62, 17
+     - 69, 15
+     - 60, 19
+
+With two mismatch samples at each corner the offset lay between -0.21 and 0.45 mV and the largest group error
+between 0.021 and 0.033 LSB.
+
+Failures met
+~~~~~~~~~~~~
+
+- The hand-run noise deck holds the second stage's gates with 1 Tohm to their drains. At ff_hot their junction
+  leakage dropped 0.37 V across it, so the stages' gain at 1 kHz read 1.1 instead of about 17 and the noise
+  read 960 uV. The model's noise deck holds the gates with 1e12 H inductors, which are exact at dc and
+  noiseless. The gain is then 28.9 at tt (23.4 with the resistor), 44.0 at ss_cold and 17.7 at ff_hot.
+- A 64-unit group moved alone from ground to vcm drew vcm down by 0.24 V, and the buffer's recovery was then its
+  output current slewing 10 pF. The vcm deck kicks one unit instead, a few mV, where the recovery is the loop's.
+- At ss_cold the move from ground to vcm starts faster than its tail, and the fitted delay came out at -0.03 ns.
+  The model takes one delay for every move, the longest, so a negative one no longer fails the run.
+- An ngspice ``if $side eq p`` inside a ``foreach`` took the else branch on both passes, so the p side's input
+  capacitance was read on the n side. Both steps are now measured in straight lines.

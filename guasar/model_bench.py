@@ -160,7 +160,7 @@ def write_parameters(path, values, setting):
         "# cap_*_top: array top plate to avss, switch output side when off, comparator input, 4 fF estimated wire",
         "# comparator_noise_v: an estimate from .noise, with the auto-zero sample",
         "# driver_*: 64-unit group through its driver, single pole fitted to the 90% and 99.9% points of each move",
-        "# vcm_tau_s: slowest exponential from the peak that bounds the recovery after a one-unit kick",
+        "# vcm_tau_s: slowest exponential from the peak that bounds the recovery after a one-unit kick, half the array on vcm",
     ]
     for name, value in parameters(values, setting).items():
         if not math.isfinite(value):

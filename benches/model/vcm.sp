@@ -26,14 +26,17 @@ xbias ibias pd vbp avdd 0 bias
 xbuf vref vcm vcm pd vbp avdd 0 vcm_buffer
 cwvcm vcm 0 400f
 
-* one unit of an array (group h7), from ground to vcm at tkick, its other groups held at vref/2
+* one unit of an array (group h7), from ground to vcm at tkick
 * A 64-unit group moved alone drew vcm down by 0.24 V, and the buffer then slewed at its output
 * current. One unit gives a kick of a few mV, where the recovery is the loop's own.
+* The other groups of the high half sit on vcm and the low half is held at vref/2, as halfway
+* through a conversion. This load gave a slower recovery at tt than the array held off vcm (62
+* against 53 ns).
 vgs gs 0 pwl(0 {vdd} {tkick} {vdd} {tkick + 1n} 0)
 xbg gs 0 0 ctl ctl g sky130_fd_sc_hd__buf_1
 vr r 0 0
 xdriver bottom r g vref vcm avdd 0 dac_driver weight=1
-xdac top rest rest rest rest rest rest bottom rest rest rest rest rest rest rest rest rest 0 dac_array
+xdac top vcm vcm vcm vcm vcm vcm bottom vcm rest rest rest rest rest rest rest rest 0 dac_array
 vrest rest 0 {vref/2}
 rtop top rest 1g
 
