@@ -281,3 +281,11 @@ def test_agreement_fails_without_the_model_runner(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "guasar.model", None)
     with pytest.raises(blocks.BenchError):
         model_bench.runner()
+
+
+def test_deck_keeps_its_title_first_and_includes_the_corner(tmp_path):
+    lines = blocks.write_deck(setting(tmp_path), "dac_groups").read_text().splitlines()
+    assert lines[0].startswith("guasar model:")
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert sum(line.startswith(".include") for line in lines) == 2
