@@ -51,15 +51,16 @@ def main(arguments=None):
 
     transistors, seconds = transistor_codes(setting)
     print(f"cpu adc_codes: {seconds:.1f} s", file=sys.stderr)
+    for index, code in enumerate(transistors, start=1):
+        print(f"transistor_code{index} = {code}")
 
     lsb = 2 * setting.vref / 1024
     model = model_bench.model_codes(path, [value * lsb for value in INPUTS_LSB], setting)
-
+    difference = largest_difference(transistors, model)
     for index, (first, second) in enumerate(zip(transistors, model), start=1):
-        print(f"transistor_code{index} = {first}")
         print(f"model_code{index} = {second}")
         print(f"diff{index}_lsb = {abs(first - second)}")
-    print(f"max_diff_lsb = {largest_difference(transistors, model)}")
+    print(f"max_diff_lsb = {difference}")
 
 
 if __name__ == "__main__":

@@ -205,7 +205,7 @@ def runner():
     except ModuleNotFoundError as error:
         if error.name != "guasar.model":
             raise
-        raise blocks.BenchError("the model runner guasar.model is not in this tree; --parameters-only runs the blocks alone") from None
+        raise blocks.BenchError("the model runner guasar.model is not in this tree") from None
 
 
 def model_codes(path, inputs, setting):
@@ -232,7 +232,7 @@ def main(arguments=None):
         return
 
     runner()
-    raise blocks.BenchError("the model's SNDR, DNL and INL are not joined to this bench yet")
+    raise blocks.BenchError("the model's SNDR, DNL and INL are not joined to this bench yet; --parameters-only runs the blocks alone")
 
 
 if __name__ == "__main__":
