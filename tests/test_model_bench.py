@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import types
 
@@ -289,3 +290,9 @@ def test_deck_keeps_its_title_first_and_includes_the_corner(tmp_path):
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
     assert sum(line.startswith(".include") for line in lines) == 2
+
+
+def test_model_inputs_are_the_transistor_deck_inputs():
+    text = (blocks.TEMPLATES / "adc_codes.sp").read_text()
+    typed = [float(value) for value in re.findall(r"^\.param vd\d = \{(-?[0-9.]+)\*lsb\}", text, re.MULTILINE)]
+    assert typed == agreement.INPUTS_LSB
