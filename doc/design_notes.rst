@@ -566,7 +566,17 @@ time in ngspice. The results go into the model's parameter file, parameters.txt 
 
 The block runs of one corner and sample take 22 to 25 s of CPU, of which the comparator's ramps take 13 to 16 s.
 The agreement bench's whole-macro transient starts with a single cycle of power-down and stops after the sixth
-code, 6.6 us in all. It took 582 s of CPU at tt and gave the codes 24, 205, 410, 563, 767 and 998.
+code, 6.6 us in all. Run alone, one run a corner, it gave:
+
+======= ================================ ==========
+Corner  Codes                            CPU
+======= ================================ ==========
+tt      24, 205, 410, 563, 767, 998      474-582 s
+ss_cold 25, 205, 410, 563, 767, 998      468 s
+ff_hot  24, 205, 410, 563, 767, 998      597 s
+======= ================================ ==========
+
+These are the codes of the adc bench in this release.
 
 Results
 ~~~~~~~
