@@ -547,15 +547,15 @@ Failures met
   and these inputs sit half an LSB from a code edge. The nominal set now carries 20 fF. The adc bench shows the
   same error on transistors with the extracted array (24 and 999 at tt and ff_hot).
 
-In the 16384-sample spectrum (doc/model_spectrum.rst) the floor is about 8 dB higher above 308 kHz. A tone
-this close to Nyquist is a slow sine of alternating sign, which crosses at most 0.19 codes a sample, so its
-quantisation error lies below about 190 kHz before the alternation mirrors it about 500 kHz. The step is that
-error, not an effect of the model's analog part.
+In a 16384-sample spectrum of the model the floor is about 8 dB higher above 308 kHz. A tone this close to
+Nyquist is a slow sine of alternating sign, which crosses at most 0.19 codes a sample, so its quantisation error
+lies below about 190 kHz before the alternation mirrors it about 500 kHz. The step is that error, not an effect of
+the model's analog part.
 
-The nominal set has exact binary capacitors, so the 32768-conversion histogram (doc/model_histogram.rst, 31 hits
-a code) shows only the statistical error of the code-density test: DNL of 0.067 LSB rms and at most 0.21 LSB,
-INL at most 0.14 LSB. This matches sqrt(2 sigma / (sqrt(pi) H)) = 0.065 LSB for the 0.117 LSB noise estimate.
-A figure well below 0.1 LSB at the worst code needs about 130000 conversions (``make model-histogram``),
+With the nominal set, whose capacitors are exactly binary, a 32768-conversion histogram (31 hits a code, hand run
+of ``make model-histogram HISTOGRAM_SAMPLES=32768``) showed only the statistical error of the code-density test:
+DNL of 0.067 LSB rms and at most 0.21 LSB, INL at most 0.14 LSB. This matches sqrt(2 sigma / (sqrt(pi) H)) =
+0.065 LSB for the 0.117 LSB noise estimate. A figure well below 0.1 LSB at the worst code needs about 130000 conversions (``make model-histogram``),
 roughly 16 minutes in Icarus. The model command therefore runs its 16384-conversion ramp without the model's
 noise. Each width is then read to 1/16 LSB, and with the nominal parameters the worst DNL is -0.043 LSB and the
 worst INL 0.035 LSB. A tracking step of 4 ns on that ramp gave the same record as 0.5 ns and 16 ns

@@ -21,6 +21,14 @@ except ImportError:
     pyplot = None
 
 
+def origin(path):
+    """The first comment of a parameter file, which says where its figures come from."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#"):
+            return line.lstrip("# ").strip()
+    return "no origin given"
+
+
 def page(title, body):
     return f"{title}\n{'=' * len(title)}\n\n{body.strip()}\n"
 
@@ -68,7 +76,7 @@ def spectrum_page(arguments, command):
             ("ENOB (bits)", f"{tone.enob_bits:.3f}")]
     body = f"""
 The spectrum comes from the real-number model of the converter at 1 MS/s with a coherent tone near Nyquist,
-without a window. The model's parameters are those of {arguments.parameters}, seed {arguments.seed}. The
+without a window. The model's parameters are those of {arguments.parameters} ({origin(arguments.parameters)}), seed {arguments.seed}. The
 comparator noise in that file, {parameters['comparator_noise_v'] * 1e6:.0f} uV rms, is an estimate from .noise.
 It was made by ``{command}``.
 
@@ -111,7 +119,7 @@ def histogram_page(arguments, command):
 The histogram comes from the real-number model of the converter on a slow differential ramp from 2% beyond
 negative to 2% beyond positive full scale, with the model's comparator and kT/C noise. DNL and INL cover
 codes 1 to 1022 and are taken against the endpoint line (the mean width of codes 1 to 1022), the INL at each
-code's centre. The model's parameters are those of {arguments.parameters}, seed {arguments.seed}. The
+code's centre. The model's parameters are those of {arguments.parameters} ({origin(arguments.parameters)}), seed {arguments.seed}. The
 comparator noise in that file, {parameters['comparator_noise_v'] * 1e6:.0f} uV rms, is an estimate from .noise.
 It was made by ``{command}``.
 
