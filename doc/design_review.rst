@@ -65,7 +65,8 @@ First review
      - The current budget missed the return of the bottom plates and priced the sequencer too low.
      - medium
      - Driver states are decoded combinationally from the SAR register. The table was rebalanced.
-     - adc bench prints iavdd_ua and ivref_ua. The sequencer's routed power report is open until the flow lands.
+     - adc bench prints iavdd_ua and ivref_ua, and iavg_ua with the routed sequencer's power report (flow,
+       34.5 uA at tt): average_current row, 136.3 uA at tt.
    * - 8
      - The accuracy table spent all 2 LSB on systematic terms.
      - high
