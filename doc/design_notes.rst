@@ -733,6 +733,10 @@ whole-macro benches co-simulate the RTL with about 0.3 ns from the clock to the 
 give the DAC up to about 4 ns more than the routed sequencer does. The driver_settling row covers the 27 ns step
 on transistors.
 
+In the first CI run ``make -j 4 all`` passed its jobserver to the stock flow's make, which then stopped with "No
+rule to make target 2_1_floorplan.sdc". scripts/flow.sh now runs the stock flow without the parent's make flags,
+and ``make -j 4 flow`` gives the same figures as ``make flow``.
+
 Two changes of the RTL were tried on copies, outside the product. Both pass the sequencer bench in Icarus. A
 registered thermometer of ``decided`` with a registered ``decided != 0`` gave -0.22 ns at 37.4 uA. The 64 driver
 controls decoded from the next state and registered on the falling edge, with ``smp`` selecting the sampling levels

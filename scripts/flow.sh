@@ -26,7 +26,8 @@ run_openroad() {
 # stock flow, its work folders under the output folder
 rm -rf "$out/work" "$out"/timing_* "$out"/power_* "$out/route.log" "$out/sequencer_power.txt"
 started=$(date +%s)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/work" \
+# The stock flow's makefile races under a parent's jobserver (make -j all), so it runs with its own flags.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/work" \
   NUM_CORES="${NUM_CORES:-2}" finish > "$out/flow.log" 2>&1 || fail "the stock flow failed" "$out/flow.log"
 echo "flow_seconds = $(( $(date +%s) - started ))" > "$out/flow_time.txt"
 results=$out/work/results/sky130hd/sequencer/base
