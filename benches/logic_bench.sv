@@ -37,13 +37,7 @@ module logic_bench;
     end
   endtask
 
-  function automatic int ideal_code(input real vd);
-    int code;
-    code = 512 + int'($floor(vd / LSB));
-    if (code < 0) code = 0;
-    if (code > 1023) code = 1023;
-    return code;
-  endfunction
+  `include "ideal_code.svh"
 
   // input held by the model's source, one level at a time
   real level_v = 0.0;

@@ -1,10 +1,4 @@
-read_lef $::env(TECH_LEF)
-read_lef $::env(SC_LEF)
-read_liberty $::env(LIB)
-read_db $::env(ODB)
-read_spef $::env(SPEF)
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_design.tcl]
 
 read_vcd -scope power_tb/dut $::env(VCD)
 report_activity_annotation

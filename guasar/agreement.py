@@ -65,5 +65,5 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BenchError, measure.MeasureError) as error:
+    except model_bench.ERRORS as error:
         sys.exit(f"agreement bench: {error}")

@@ -39,8 +39,8 @@ def run(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / model.INCLUDE).write_text(model.include_text(model.read_parameters(PARAMETERS)))
     program = folder / "logic_bench.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "logic_bench", "-o", str(program),
-                            *map(str, SOURCES)], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-I", str(ROOT / "benches"),
+                            "-s", "logic_bench", "-o", str(program), *map(str, SOURCES)], capture_output=True, text=True)
     if build.returncode != 0 or not program.exists():
         raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
     result = subprocess.run(["vvp", "-n", str(program), "+quiet_model"], capture_output=True, text=True, cwd=folder)

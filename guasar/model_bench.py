@@ -6,6 +6,10 @@ import sys
 
 from guasar import blocks, linearity, measure, model, record, settling, spectrum
 
+# every failure that a block run or the model reports
+ERRORS = (blocks.BenchError, measure.MeasureError, model.ModelError, record.RecordError, spectrum.SpectrumError,
+          linearity.LinearityError)
+
 GROUPS = [f"{half}{index}" for half in "hl" for index in range(1, 9)]
 SIDES = ("p", "n")
 SWITCH_POINTS = 9
@@ -227,6 +231,5 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BenchError, measure.MeasureError, model.ModelError, record.RecordError, spectrum.SpectrumError,
-            linearity.LinearityError) as error:
+    except ERRORS as error:
         sys.exit(f"model bench: {error}")

@@ -19,7 +19,7 @@ build/cosim/sequencer.so: $(SEQUENCER_RTL)
 
 sequencer-test:
 	mkdir -p build/sequencer
-	iverilog -g2012 -o build/sequencer/sequencer_tb.vvp tests/sequencer/sequencer_tb.sv rtl/sequencer.sv
+	iverilog -g2012 -I benches -o build/sequencer/sequencer_tb.vvp tests/sequencer/sequencer_tb.sv rtl/sequencer.sv
 	vvp -n build/sequencer/sequencer_tb.vvp
 
 # stock OpenROAD flow, timing at slow and fast, power of a conversion burst

@@ -12,18 +12,28 @@ from guasar import measure
 from guasar.adc_post import NAMES
 
 
-def main():
+def record_arguments():
+    """Arguments that every plot of an adc bench record takes."""
     parser = argparse.ArgumentParser()
     parser.add_argument("record", type=Path, help="adc.txt written by the adc bench")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--conversion", type=int, default=3, help="1 is the first after release")
     parser.add_argument("--title", required=True, help="names the run, corner and netlist")
     parser.add_argument("--out", type=Path, required=True)
+    return parser
+
+
+def read_record(path, vdd):
+    """The record's columns and its completed conversions."""
+    columns = measure.read_wrdata(path, NAMES)
+    return columns, measure.conversions(columns, vdd, float(columns["vrefs"][0]))
+
+
+def main():
+    parser = record_arguments()
+    parser.add_argument("--conversion", type=int, default=3, help="1 is the first after release")
     arguments = parser.parse_args()
 
-    columns = measure.read_wrdata(arguments.record, NAMES)
-    vref = float(columns["vrefs"][0])
-    found = measure.conversions(columns, arguments.vdd, vref)
+    columns, found = read_record(arguments.record, arguments.vdd)
     if len(found) < arguments.conversion:
         raise SystemExit(f"{len(found)} conversions in the record")
     chosen = found[arguments.conversion - 1]

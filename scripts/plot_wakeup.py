@@ -1,8 +1,5 @@
 """Plot the wake-up of an adc bench run: power-down, supply current, top plates and the first codes."""
 
-import argparse
-from pathlib import Path
-
 import matplotlib
 import numpy as np
 
@@ -10,20 +7,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from guasar import measure
-from guasar.adc_post import NAMES
+from plot_conversion import read_record, record_arguments
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("record", type=Path, help="adc.txt written by the adc bench")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--title", required=True, help="names the run, corner and netlist")
-    parser.add_argument("--out", type=Path, required=True)
-    arguments = parser.parse_args()
+    arguments = record_arguments().parse_args()
 
-    columns = measure.read_wrdata(arguments.record, NAMES)
-    vref = float(columns["vrefs"][0])
-    found = measure.conversions(columns, arguments.vdd, vref)
+    columns, found = read_record(arguments.record, arguments.vdd)
     if len(found) < 2:
         raise SystemExit(f"{len(found)} conversions in the record")
     wake = measure.wake_time(columns, found, arguments.vdd)

@@ -26,20 +26,14 @@ def step(time, edge, delay, tau, initial, final):
     return final + (initial - final) * np.exp(-moved / tau)
 
 
-def test_step_settling_finds_delay_and_tau_of_a_rising_step():
+@pytest.mark.parametrize("delay, tau, final, tolerance", [(2.2e-9, 1.6e-9, 1.2, 0.01), (0.8e-9, 3.2e-9, 0.0, 0.02)],
+                         ids=["rising", "falling"])
+def test_step_settling_finds_delay_and_tau(delay, tau, final, tolerance):
     time = np.arange(0, 100e-9, 0.01e-9)
-    values = step(time, 20e-9, 2.2e-9, 1.6e-9, 0.6, 1.2)
-    delay, tau = settling.step_settling(time, values, 20e-9, 75e-9)
-    assert delay == pytest.approx(2.2e-9, rel=0.01)
-    assert tau == pytest.approx(1.6e-9, rel=0.01)
-
-
-def test_step_settling_finds_delay_and_tau_of_a_falling_step():
-    time = np.arange(0, 100e-9, 0.01e-9)
-    values = step(time, 20e-9, 0.8e-9, 3.2e-9, 0.6, 0.0)
-    delay, tau = settling.step_settling(time, values, 20e-9, 75e-9)
-    assert delay == pytest.approx(0.8e-9, rel=0.02)
-    assert tau == pytest.approx(3.2e-9, rel=0.01)
+    values = step(time, 20e-9, delay, tau, 0.6, final)
+    found_delay, found_tau = settling.step_settling(time, values, 20e-9, 75e-9)
+    assert found_delay == pytest.approx(delay, rel=tolerance)
+    assert found_tau == pytest.approx(tau, rel=0.01)
 
 
 def test_step_settling_fails_on_an_edge_after_the_move():

@@ -23,7 +23,7 @@ def test_icarus_bench(tmp_path):
     require("vvp")
     compiled = tmp_path / "sequencer_tb.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(compiled),
+        ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(compiled),
          str(ROOT / "tests/sequencer/sequencer_tb.sv"), str(ROOT / "rtl/sequencer.sv")],
         capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr

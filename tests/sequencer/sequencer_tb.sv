@@ -67,13 +67,7 @@ module sequencer_tb;
     return sum / 256.0;
   endfunction
 
-  function automatic int ideal_code(input real vd);
-    int code;
-    code = 512 + int'($floor(vd / LSB));
-    if (code < 0) code = 0;
-    if (code > 1023) code = 1023;
-    return code;
-  endfunction
+  `include "ideal_code.svh"
 
   function automatic real mid_code(input int code);
     return (code - 512 + 0.5) * LSB;

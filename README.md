@@ -28,7 +28,8 @@ the same figures and ended in SIGNOFF PASS for both configurations. The whole ma
 capacitor array extracted (capacitance only) and the other blocks as schematics with estimated wire loads; those
 rows are marked "extracted DAC". The rows marked "model" come from the real-number model (doc/model.rst), whose
 parameters the model bench takes from block runs at the same corner and mismatch sample. The sequencer's rows come
-from its routed layout. The datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners.
+from its routed layout and the logic bench from RTL. The unmarked rows (comparator, vcm_loop, dac_driver) come from
+a block's schematic alone, and the drawn array's rows from its extracted layout. The datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
