@@ -23,8 +23,10 @@ step through vcm, so the comparator's input common mode holds until the last dec
 ## Results
 
 The figures below come from `signoff run signoff/guasar.toml` of commit e16b1b8, in which every row was met, and
-from `signoff run signoff/dac_array.toml` for the drawn array. The CI run of commit 48232e7 described below gave
-the same figures and ended in SIGNOFF PASS for both configurations. The whole macro runs in ngspice with the sequencer's RTL co-simulated (d_cosim, Verilator), the drawn
+from `signoff run signoff/dac_array.toml` for the drawn array. The CI run of commit e3a3a4d described below gave
+the same figures and ended in SIGNOFF PASS for both configurations.
+
+The whole macro runs in ngspice with the sequencer's RTL co-simulated (d_cosim, Verilator), the drawn
 capacitor array extracted (capacitance only) and the other blocks as schematics with estimated wire loads; those
 rows are marked "extracted DAC". The rows marked "model" come from the real-number model (doc/model.rst), whose
 parameters the model bench takes from block runs at the same corner and mismatch sample. The sequencer's rows come
@@ -94,12 +96,13 @@ plates of the 64-unit capacitors in the high and low halves of each side. The bo
 kicked by the top plates' step for a few ns while their drivers restore them. It was made by
 scripts/plot_conversion.py from the record that the bench writes.
 
-The whole of .ci/run, from a clean clone of commit 48232e7 with an empty HOME on 8 cores and nothing else running,
-took 24 minutes 56 seconds of wall time and exited 0. `signoff run signoff/guasar.toml` spent 938 s on the
-benches and 452 s on the three planted faults, and `signoff run signoff/dac_array.toml` about 15 s. In that run
-signoff started the agreement bench's three whole-macro transients about 9.5 minutes in, after the comparator's
-mismatch samples, and they set the end of the bench stage. Each whole-macro transient takes about 7 minutes of
-one core with KLU. By the CPU time of its runs, .ci/run would take about an hour on a machine of 2 cores.
+The whole of .ci/run, from a clean clone of commit e3a3a4d with an empty HOME on 8 cores and nothing else running,
+took 28 minutes 23 seconds of wall time and exited 0. `signoff run signoff/guasar.toml` spent 1088 s on the
+benches and 500 s on the three planted faults, and `signoff run signoff/dac_array.toml` about 15 s. The run before
+it, of commit 48232e7, took 24 minutes 56 seconds (938 s and 452 s) with the same figures. In both, signoff started
+the agreement bench's three whole-macro transients about 9.5 minutes in, after the comparator's mismatch samples,
+and they set the end of the bench stage. Each whole-macro transient takes about 7 minutes of one core with KLU. By
+the CPU time of its runs, .ci/run would take about an hour on a machine of 2 cores.
 
 signoff/pending lists what is open, with the best figure of every unmet row. It is empty in this release. Runs at the crossings of the supply,
 temperature and passive ranges are recorded in doc/crossings.rst, the design review in doc/design_review.rst and
