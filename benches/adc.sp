@@ -1,5 +1,8 @@
 guasar adc: wake from power-down, then six dc codes
 .include ../circuits/guasar.spice
+* routed sequencer's clock-to-output delay, written by make flow
+.include ../build/flow/sequencer_delay.spice
+.csparam routed_delay = {sequencer_delay}
 
 * supplies and reference
 vavdd avdd 0 {vdd}
@@ -15,9 +18,11 @@ xbiasd biasg biasg biasref biasref sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.
 xbiaso ibias biasg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * clock and power-down, 1 ns edges through 50 ohm
+* clk is high for 55% of the period, the duty limit that leaves the DAC the least time
 .param tclk = 62.5n
+.param duty = 0.55
 .param trelease = {300n + 13n}
-vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {duty*tclk - 1n} {tclk})
 vpd pds 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
 rclk clks clk 50
 rpd pds pd 50
@@ -66,6 +71,8 @@ cd0 dout0 0 20f
 
 .control
 set num_threads=1
+let delay = 1e9 * routed_delay
+echo "sequencer_delay_ns = $&delay"
 save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1) v(vinp) v(vinn) v(avdd) v(xdut.xswp.gate) v(xdut.xswp.ctop) v(xdut.xswp.cbot) v(xdut.xswp.off) v(xdut.xswp.ctrl) v(xdut.xswp.smpb) v(xdut.xswp.slow) v(xdut.xswp.late) v(xdut.xswp.lown) v(xdut.xswp.lowp) v(xdut.xswn.gate) v(xdut.xswn.ctop) v(xdut.xswn.cbot) v(xdut.xswn.off) v(xdut.xswn.ctrl) v(xdut.xswn.smpb) v(xdut.xswn.slow) v(xdut.xswn.late) v(xdut.xswn.lown) v(xdut.xswn.lowp)
 run
 wrdata adc.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.topp) v(xdut.topn) v(xdut.smp) v(xdut.clkc) v(sinp) v(sinn) v(vrefs) i(vavdd) i(vrefsrc) v(xdut.bph1) v(xdut.bpl1) v(xdut.bnh1) v(xdut.bnl1) v(vinp) v(vinn) v(avdd) v(xdut.xswp.gate) v(xdut.xswp.ctop) v(xdut.xswp.cbot) v(xdut.xswp.off) v(xdut.xswp.ctrl) v(xdut.xswp.smpb) v(xdut.xswp.slow) v(xdut.xswp.late) v(xdut.xswp.lown) v(xdut.xswp.lowp) v(xdut.xswn.gate) v(xdut.xswn.ctop) v(xdut.xswn.cbot) v(xdut.xswn.off) v(xdut.xswn.ctrl) v(xdut.xswn.smpb) v(xdut.xswn.slow) v(xdut.xswn.late) v(xdut.xswn.lown) v(xdut.xswn.lowp)

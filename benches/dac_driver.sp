@@ -35,13 +35,14 @@ set num_threads=1
 save v(bottom) v(top) v(r) v(g) v(vrefs)
 tran 0.1n 375n
 
-* top plate 26 ns after each control ramp, 27 ns after the sequencer's port changes, against its level one cycle on
+* top plate 23.875 ns after the sequencer's port changes, at the next rising edge with the clock 55% high and
+* the sequencer's 4.25 ns output budget spent, against its level one cycle on
 let lsb = 2 * v(vrefs)[0] / 1024
 let worst = -1
 let index = 1
 while index lt 5
-  let edge = (index + 0.5) * 62.5e-9 + 1e-9
-  let early = edge + 26e-9
+  let edge = (index + 0.5) * 62.5e-9
+  let early = edge + 23.875e-9
   let late = edge + 60e-9
   meas tran at_early find v(top) at=$&early
   meas tran at_late find v(top) at=$&late

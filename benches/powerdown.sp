@@ -1,5 +1,7 @@
 guasar powerdown: whole macro held in power-down with the clock running
 .include ../circuits/guasar.spice
+* routed sequencer's clock-to-output delay, written by make flow
+.include ../build/flow/sequencer_delay.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}

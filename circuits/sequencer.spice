@@ -17,11 +17,13 @@ alogic [clk_d pd_d cmp_d] [ smp_d az_d iso_d cmpen_d dvalid_d dout9_d dout8_d do
 + rnh4_d rnh5_d rnh6_d rnh7_d rnh8_d gnh1_d gnh2_d gnh3_d gnh4_d gnh5_d gnh6_d gnh7_d gnh8_d rnl1_d
 + rnl2_d rnl3_d rnl4_d rnl5_d rnl6_d rnl7_d rnl8_d gnl1_d gnl2_d gnl3_d gnl4_d gnl5_d gnl6_d gnl7_d
 + gnl8_d spare_d] sequencer_logic
-.model sequencer_logic d_cosim simulation="$ROOT/build/cosim/sequencer.so" delay=150p
+* Every output crosses half supply sequencer_delay after the clk pin does. The
+* input bridge, the model's delay and half of the output bridges' 0.3 ns ramp add
+* up to it, and the 180 ps taken off covers the two bridges. The decks take
+* sequencer_delay from the routed sequencer's timing report.
+.model sequencer_logic d_cosim simulation="$ROOT/build/cosim/sequencer.so" delay={sequencer_delay - 180p}
 
 * output bridges
-* The 0.3 ns ramp after the 150 ps model delay puts the half-supply crossing
-* about 0.3 ns after the clock's, like a flip-flop's clock-to-output.
 aoutputs [ smp_d az_d iso_d cmpen_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d
 + dout2_d dout1_d dout0_d rph1_d rph2_d rph3_d rph4_d rph5_d rph6_d rph7_d rph8_d gph1_d gph2_d
 + gph3_d gph4_d gph5_d gph6_d gph7_d gph8_d rpl1_d rpl2_d rpl3_d rpl4_d rpl5_d rpl6_d rpl7_d rpl8_d

@@ -1,9 +1,17 @@
 current_design sequencer
 
+# clk may be high for 45 to 55% of the period. The waveform is the 55% one, whose
+# late falling edge leaves the least time to paths from the falling edge to the
+# next rising one (the drivers' controls). Paths from a rising edge to the
+# falling one (cmp into the decision registers) get the 45% case instead, as
+# 6.25 ns of extra setup uncertainty on that edge pair.
 set period 62.5
-create_clock -name clk -period $period [get_ports clk]
+set high_max [expr {0.55 * $period}]
+set high_min [expr {0.45 * $period}]
+create_clock -name clk -period $period -waveform [list 0 $high_max] [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_clock_uncertainty -setup [expr {0.2 + $high_max - $high_min}] -rise_from [get_clocks clk] -fall_to [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -15,15 +23,15 @@ set_max_transition 1.5 [current_design]
 set_max_fanout 12 [current_design]
 
 # the comparator's clock is gated from this macro's clk pin outside it, and its
-# result arrives at most 15 ns after that edge at the slow corner
-set_input_delay -clock clk -max 15.0 [get_ports cmp]
+# result arrives at most 20 ns after that edge at the slow corner, the bound of
+# the comparator bench's decision time
+set_input_delay -clock clk -max 20.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.5 [get_ports cmp]
 
 # controls that change on the falling edge must reach the drivers' gate buffers
-# within 4.25 ns, which leaves the DAC the 27 ns from its control's port (26 ns
-# after the 1 ns control ramp) that the driver settling bench allows before the
-# next rising edge evaluates
-set_output_delay -clock clk -max 27.0 [all_outputs]
+# within 4.25 ns, which leaves the DAC 23.875 ns from its control's port to the
+# next rising edge at 55% high, the window of the driver settling bench
+set_output_delay -clock clk -max [expr {$period - $high_max - 4.25}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # pd is asserted asynchronously and released through the two-stage synchroniser,

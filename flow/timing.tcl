@@ -16,6 +16,38 @@ foreach {kind delay} {setup max hold min} {
 }
 report_checks -path_delay max -through [all_registers -fall_clock clk -edge_triggered -data_pins] -digits 3
 
+# clock-to-output delay of each output, from the clk pin's edge that launches it;
+# outputs that the design ties off have no path
+set slowest -1
+set slowest_port ""
+set timed 0
+foreach port [get_ports -filter "direction == output"] {
+  set name [get_full_name $port]
+  sta::redirect_string_begin
+  report_checks -to $port -path_delay max -format full -digits 4
+  set text [sta::redirect_string_end]
+  if { ![regexp {([-0-9.]+)\s+clock clk \((rise|fall) edge\)} $text -> launch edge] } {
+    continue
+  }
+  if { ![regexp {([-0-9.]+)\s+data arrival time} $text -> arrival] } {
+    puts "no arrival time for $name"
+    exit 1
+  }
+  incr timed
+  set delay [expr {$arrival - $launch}]
+  if { $delay > $slowest } {
+    set slowest $delay
+    set slowest_port $name
+  }
+}
+if { $timed == 0 } {
+  puts "no output has a timed path"
+  exit 1
+}
+puts $report "timed_outputs = $timed"
+puts $report "output_delay_ns = [format %.4f $slowest]"
+puts $report "output_delay_port = $slowest_port"
+
 # registers by their capturing edge
 puts $report "falling_edge_registers = [llength [all_registers -fall_clock clk -edge_triggered]]"
 puts $report "rising_edge_registers = [llength [all_registers -rise_clock clk -edge_triggered]]"

@@ -23,8 +23,10 @@ def top_level(setting):
 
 def transistor_codes(setting):
     """Codes of the whole-macro transient, one a conversion in input order, with the CPU seconds it took."""
-    deck = blocks.write_deck(setting, "adc_codes", includes=[top_level(setting)])
-    _, seconds = blocks.run_deck(deck)
+    deck = blocks.write_deck(setting, "adc_codes", includes=[top_level(setting)], replace={"$ROOT": str(blocks.ROOT)})
+    text, seconds = blocks.run_deck(deck)
+    delay = blocks.require(blocks.figures(text), ["sequencer_delay_ns"], deck.name)[0]
+    print(f"sequencer_delay_ns = {delay:.4f}")
     columns = measure.read_wrdata(setting.folder / "codes.txt", NAMES)
     found = measure.conversions(columns, setting.vdd, float(columns["vrefs"][0]))
     if len(found) < len(INPUTS_LSB):

@@ -24,7 +24,8 @@ run_openroad() {
 }
 
 # stock flow, its work folders under the output folder
-rm -rf "$out/work" "$out"/timing_* "$out"/power_* "$out/route.log" "$out/sequencer_power.txt"
+rm -rf "$out/work" "$out"/timing_* "$out"/power_* "$out/route.log" "$out/sequencer_power.txt" \
+  "$out/sequencer_delay.spice"
 started=$(date +%s)
 # The stock flow's makefile races under a parent's jobserver (make -j all), so it runs with its own flags.
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/work" \

@@ -11,6 +11,7 @@ PERIOD = 62.5e-9
 FIRST_RISE = 31.25e-9
 RELEASE = 200.05e-9
 VDD = 1.7
+DELAY = 2e-9
 
 
 def require(tool):
@@ -74,7 +75,7 @@ def test_cosim_deck(tmp_path):
     for name, cycles in expected.items():
         assert name in figures, f"{name} not measured\n{log[-4000:]}"
         delay = figures[name] - (start + cycles * PERIOD)
-        assert 0.1e-9 < delay < 0.6e-9, f"{name} at {figures[name]:.4e} s, {delay:.3e} s late"
+        assert delay == pytest.approx(DELAY, abs=0.03e-9), f"{name} at {figures[name]:.4e} s, {delay:.3e} s late"
 
     assert figures["clk_rise"] == pytest.approx(start, abs=1e-10)
     assert figures["dvalid_rise"] - RELEASE <= 23 * PERIOD

@@ -1,5 +1,9 @@
 guasar agreement: six dc codes of the whole macro, released from power-down at the start
 
+* routed sequencer's clock-to-output delay, written by make flow
+.include $ROOT/build/flow/sequencer_delay.spice
+.csparam routed_delay = {sequencer_delay}
+
 * supplies and reference
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -15,9 +19,11 @@ xbiaso ibias biasg avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=2
 
 * clock and power-down, 1 ns edges through 50 ohm
 * pd is held for one cycle only, to clear the sequencer, and released just after a rising edge as in the adc bench
+* clk is high for 55% of the period, as in the adc bench
 .param tclk = 62.5n
+.param duty = 0.55
 .param trelease = {tclk + 0.5n}
-vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {duty*tclk - 1n} {tclk})
 vpd pds 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
 rclk clks clk 50
 rpd pds pd 50
@@ -64,6 +70,8 @@ cd0 dout0 0 20f
 
 .control
 set num_threads=1
+let delay = 1e9 * routed_delay
+echo "sequencer_delay_ns = $&delay"
 save v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.smp) v(sinp) v(sinn) v(vrefs)
 run
 wrdata codes.txt v(pd) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.smp) v(sinp) v(sinn) v(vrefs)

@@ -7,6 +7,9 @@ sequencer through d_cosim with a constant comparator output
 * vdd below 1.8 shows that the output bridges follow it
 .param vdd=1.7
 
+* clock-to-output delay, as the routed sequencer's timing report gives it
+.param sequencer_delay=2n
+
 * clock, pd and comparator
 * pd falls between the fourth rising edge at 218.75 ns and the falling one.
 vclk clk 0 pulse(0 {vdd} 31.2n 0.1n 0.1n 31.15n 62.5n)
