@@ -67,6 +67,9 @@ cd0 dout0 0 20f
 
 * KLU takes a quarter off the run time of this deck against the default solver (2.2 us at tt: 108 s against 146 s)
 .options klu
+* At the default reltol of 1e-3 a top plate near 0.6 V may err by 0.26 LSB, which decides a close
+* decision either way. At 1e-4 the figures match a run at 3.3e-5 at every corner.
+.options reltol=1e-4
 .tran 2n 7.1u
 
 .control

@@ -2,6 +2,7 @@ guasar powerdown: whole macro held in power-down with the clock running
 .include ../circuits/guasar.spice
 * routed sequencer's clock-to-output delay, written by make flow
 .include ../build/flow/sequencer_delay.spice
+.csparam routed_delay = {sequencer_delay}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -26,9 +27,14 @@ rinn sinn vinn 200
 
 xdut avdd 0 dvdd 0 vref ibias vinp vinn clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid guasar
 
+* the same tolerance as the other whole-macro decks; the current matches a run at 3.3e-5
+.options reltol=1e-4
+
 * leakage settles within the first half microsecond, then eight whole clock cycles are averaged
 .control
 set num_threads=1
+let delay = 1e9 * routed_delay
+echo "sequencer_delay_ns = $&delay"
 save i(vavdd) i(vrefsrc)
 tran 1n 1u
 let iavdd = 1

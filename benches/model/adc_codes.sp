@@ -66,6 +66,9 @@ cd0 dout0 0 20f
 * the sixth code is valid 24 cycles after its input arrives
 * KLU, as in the adc deck, a quarter faster
 .options klu
+* At the default reltol of 1e-3 a top plate near 0.6 V may err by 0.26 LSB, which decides a close
+* decision either way. At 1e-4 the figures match a run at 3.3e-5 at every corner.
+.options reltol=1e-4
 .tran 2n {t6 + 26*tclk}
 
 .control
