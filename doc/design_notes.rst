@@ -729,9 +729,9 @@ and ``decision``, with its fanout buffers.
 
 With the 4.25 ns output budget the routed sequencer has +0.235 ns of setup slack at ss_n40C_1v60 and +0.156 ns
 of hold slack at ff_n40C_1v95, with no routing, antenna or limit violation (``make flow``, 1.5 minutes). The
-whole-macro benches co-simulate the RTL with about 0.3 ns from the clock to the bridges' outputs, so at ss_cold they
-give the DAC up to about 4 ns more than the routed sequencer does. The driver_settling row covers the 27 ns step
-on transistors.
+whole-macro benches then co-simulated the RTL with about 0.3 ns from the clock to the bridges' outputs, so at
+ss_cold they gave the DAC up to about 4 ns more than the routed sequencer does. They now carry the routed delay
+(section on the routed delay and the duty limits below).
 
 In the first CI run ``make -j 4 all`` passed its jobserver to the stock flow's make, which then stopped with "No
 rule to make target 2_1_floorplan.sdc". scripts/flow.sh now runs the stock flow without the parent's make flags,
@@ -757,3 +757,69 @@ and differ by up to 66 mV only within a fraction of a nanosecond of a switching 
 edge, because the top-plate parasitic moves a full-scale input by about 0.57 LSB, so either reading is inside the
 simulation's accuracy. The adc deck and the agreement bench's transient use KLU. Noise runs keep the default
 solver, since KLU breaks .noise.
+
+Routed delay and duty limits
+----------------------------
+
+The whole-macro decks first co-simulated the sequencer with about 0.3 ns from its clk pin to its outputs and ran
+the clock at 50%. The routed sequencer takes up to 4.25 ns (its output budget), and the plan allows the clock a duty
+cycle of 45 to 55%. At 55% high the DAC has 28.1 ns from the falling edge to the next evaluation instead of
+31.25 ns, so the benches gave the DAC about 7 ns more than the macro has.
+
+The flow's timing script now reports each output's delay from the clk pin's edge that launches it, with the 5%
+derate, and ``make flow`` writes the slowest one at the slow corner into build/flow/sequencer_delay.spice. The
+routed sequencer gives 3.815 ns at ss_n40C_1v60 (g_p_l[8]) and 1.169 ns at ff_n40C_1v95. The decks are told the
+supply and temperature of a corner but not its process, so they cannot tell the corners apart, and every
+whole-macro deck takes the slow corner's figure at every corner. That is the harder case, because it moves the DAC
+later. The co-simulation's output bridges then cross half supply exactly that delay after the clk pin (the
+sequencer's co-simulation test checks it to 30 ps), for every output, smp, az, iso and cmpen included. The adc,
+agreement and powerdown benches print the delay that they used.
+
+Each timing budget is now set at the duty limit that is hardest for it. The constraint's clock is 55% high, whose
+late falling edge leaves the drivers' controls the least time, and the output delay is 23.875 ns, which keeps the
+4.25 ns output budget. Paths from a rising edge to the falling one, such as cmp into the decision registers, get
+6.25 ns more setup uncertainty, which puts their capture at the falling edge of a 45%-high clock. cmp's input delay
+is 20 ns, the bound of the decision-time row. The routed sequencer has +0.235 ns of setup slack at ss_n40C_1v60 and
++0.156 ns of hold slack at ff_n40C_1v95 with this constraint (``make flow``), the same as before because the
+output budget did not change, and cmp has 7.1 ns of setup slack at the slow corner.
+
+The driver settling bench now reads the top plate 23.875 ns after the 64-unit driver's select changes at the
+sequencer's port, at the next rising edge with the clock 55% high and the output budget spent. The driver_settling
+row gives 0.029 LSB at ss_cold there, against 0.0073 LSB at 27 ns (dac_driver bench, schematic). The adc and
+agreement decks run with the clock 55% high.
+
+Tolerance of the whole-macro decks
+----------------------------------
+
+At ngspice's default reltol of 1e-3 a top plate near 0.6 V may err by about 0.6 mV (0.26 LSB) at each solution, so
+a decision with less margin than that can go either way. The adc deck, the agreement bench's transistor deck and
+the powerdown deck now run at reltol 1e-4. Each was run at 1e-4 and at 3.3e-5, three times tighter, at tt, ss_cold
+and ff_hot, with the routed delay and the clock 55% high, on the schematics with the extracted array and the
+comparator before its estimated wire loads (``signoff sim`` of each bench at the three corners, one thread a run,
+with other runs on the machine, so the times are close to CPU times).
+
+adc bench:
+
+=====================  ===============  ===============  ===============
+Figure, 1e-4 / 3.3e-5  tt               ss_cold          ff_hot
+=====================  ===============  ===============  ===============
+six codes              same             same             same
+code_error_lsb         1 / 1            1 / 1            1 / 1
+wake_us                1.4411 / 1.4411  1.4412 / 1.4412  1.4410 / 1.4410
+cm_shift_mv            1.739 / 1.743    2.518 / 2.518    1.569 / 1.568
+settling_lsb           0.0512 / 0.0512  0.0434 / 0.0436  0.0553 / 0.0552
+switch_stress_v        1.821 / 1.821    1.834 / 1.836    1.913 / 1.914
+iavg_ua                136.23 / 136.23  133.18 / 133.18  138.98 / 138.97
+run time (s)           794 / 1104       870 / 1130       811 / 1154
+=====================  ===============  ===============  ===============
+
+The six codes are 24, 205, 410, 563, 767 and 999 at every corner and at both tolerances, against ideal codes of
+25, 205, 410, 563, 767 and 998. At the default tolerance the same deck had taken about 7 minutes a corner.
+
+agreement bench, transistor deck: the same six codes at both tolerances at every corner, and the same codes as the
+adc bench at each corner, so the two decks now agree on every input. The deck took 857 / 1087 s at tt, 889 / 1142 s
+at ss_cold and 801 / 1037 s at ff_hot of CPU. The model read 204 for the second input at tt and ff_hot and 768 for
+the fifth at every corner, so model_agreement stays at 1 LSB.
+
+powerdown bench: idd_ua is 0.00508 / 0.00512 at tt, 0.00205 / 0.00198 at ss_cold and 0.02139 / 0.02135 at ff_hot.
+The largest change is 0.07 nA, against the 2 uA limit, and each run takes about a minute.
