@@ -3,14 +3,16 @@
 .subckt dac_driver out r g vref vcm avdd avss weight=1
 
 * switch widths: ron times weight x 133 fF at most 2.5 ns at ss_cold, 3 ns budget less wiring
-.param wref = {max(0.42, 0.55*weight)}
+.param wref = {max(0.42, 0.8*weight)}
 .param wgnd = {max(0.42, 0.045*weight)}
 .param wcmn = {max(0.42, 0.18*weight)}
 .param wcmp = {max(0.42, 0.09*weight)}
 
 * vref switch
-* 10.8 kohm um at ss_cold, well on source (ron table, 1.2 V): 35 um on the 64-unit capacitor
-xsr out pg vref vref sky130_fd_pr__pfet_01v8 w={wref} l=0.15 ad={0.29*wref} as={0.29*wref} pd={2*wref+0.58} ps={2*wref+0.58}
+* lvt at its minimum length, because its gate drive is vref alone. At ss_cold a regular 35 um device
+* slewed the 64-unit group from ground to vref for over 30 ns. 51 um of lvt bring it within 0.02 LSB
+* 15 ns after the select.
+xsr out pg vref vref sky130_fd_pr__pfet_01v8_lvt w={wref} l=0.35 ad={0.29*wref} as={0.29*wref} pd={2*wref+0.58} ps={2*wref+0.58}
 
 * ground switch
 * 793 ohm um at ss_cold (ron table, 0 V): 2.9 um on the 64-unit capacitor
@@ -24,8 +26,9 @@ xsmp out mgb vcm avdd sky130_fd_pr__pfet_01v8 w={wcmp} l=0.15 ad={0.29*wcmp} as=
 * break-before-make
 * each switch turns on only after its select has been high for two slow inverter delays, and turns off
 * one gate after the select falls, so no two switches of a driver overlap. The delay inverters
-* have l = 0.5 um for about 0.3 ns a stage at ss_cold (delay table, scaled by length), and the
-* 2 um nand drives the 35 um vref switch gate (about 60 fF) in 0.15 ns (delay table, 50 fF).
+* have l = 0.5 um for about 0.3 ns a stage at ss_cold (delay table, scaled by length). With the
+* 2 um nand the 51 um vref switch gate falls 0.78 ns after r rises at ss_cold, 0.07 ns later than
+* the 35 um regular gate did, and a 4 um nand is no faster.
 * The logic pmos devices are hvt, as in the kit's standard cells: a minimum-length pfet_01v8
 * leaks about 40 nA/um at ff and 85 C, which put 8 uA on avdd in power-down.
 
