@@ -757,3 +757,113 @@ and differ by up to 66 mV only within a fraction of a nanosecond of a switching 
 edge, because the top-plate parasitic moves a full-scale input by about 0.57 LSB, so either reading is inside the
 simulation's accuracy. The adc deck and the agreement bench's transient use KLU. Noise runs keep the default
 solver, since KLU breaks .noise.
+
+Recovery with real drivers
+--------------------------
+
+The recovery bench (benches/recovery.sp) shows that a decision half an LSB past the trip point comes out right
+after a large residue, with the DAC moved by its own drivers. It holds the comparator, the drivers of group h1
+(64 units) and group h7 (1 unit) on the p side and of groups l1 and h7 on the n side, each select through its own
+kit buf_1 on avdd, and two instances of the extracted array. The groups that no driver moves are held at their
+sampling levels. vref comes through 10 ohm, vcm through 50 ohm with 10 pF of decoupling, and the bias from a PMOS
+mirror. The clock is high for 55% of the cycle and reaches the comparator through clkbuf_1 and the and2 gate with
+cmpen, as at the top level, and both comparator outputs drive a buf_1. The top plates are sampled at vcm through a
+kit switch.
+
+The sequencer is replaced by sources that follow its conversion timing. Each output crosses half supply
+sequencer_delay after the edge of clkd (the sequencer's clk pin) that launches it, with the 0.3 ns ramp of the
+co-simulation's bridges. The delay is the routed slow-corner figure that ``make flow`` writes (3.815 ns), and the
+clkbuf_1 delay is measured in the first run of each corner and sample. A decision is read at the cmp pin 20 ns
+after clkd rises, the decision budget of the sequencer's constraint, so a decision that recovers late counts as
+wrong.
+
+The trip point is found first, in the same run and sample, on group h2 of both sides. A frame of ten decisions
+leads with one 2 LSB below a ramp of nine. The first ramp has steps of 0.24 LSB and the second splits the step
+that tripped into sixths, so the trip point is known to 0.02 LSB. A ramp that does not trip moves by its span,
+at most six runs in all. The two recovery frames then hold h2 at the trip point plus 0.5 LSB and move the driven
+groups before every odd decision and back to their sampling levels before every even one:
+
+======  ==============================================================  ==========  ========
+Frame   Groups moved before the odd decisions                           Odd         Even
+======  ==============================================================  ==========  ========
+first   h1 of p to ground, l1 of n to vref, h7 of both sides to ground  -255.5 LSB  +0.5 LSB
+second  h1 of p, l1 of n and h7 of both sides to vcm                    -127.5 LSB  +0.5 LSB
+======  ==============================================================  ==========  ========
+
+The residues are those of ideal capacitor ratios. The move back to the even decisions takes group h1 of the p side
+from ground (or vcm) to vref through its vref switch, the slowest move of the DAC. In a conversion the 64-unit
+groups move only between vcm and vref or ground, a step of 128 LSB, and the step from about -256 LSB to +0.5 LSB is
+step 2, where whole sub-arrays move to vcm. The first frame therefore asks more of the vref switch than a
+conversion does.
+
+The bench prints the trip point, the worst odd and even residue of each frame on the top plates at the clock edge
+that starts the evaluation, and recovery_errors, the wrong decisions of both frames.
+
+Results
+~~~~~~~
+
+Schematics with the extracted arrays, ``signoff sim signoff/guasar.toml recovery --corner CORNER --samples 0``,
+one run a corner at reltol = 3e-5. CPU is user time of the run.
+
+=================================== ========= ========= =========
+Figure                              tt        ss_cold   ff_hot
+=================================== ========= ========= =========
+trip point (mV)                     -0.047    -0.047    -0.048
+first frame, odd residue (LSB)      -254.93   -255.04   -254.82
+first frame, even residue (LSB)     0.490     0.468     0.498
+second frame, odd residue (LSB)     -127.25   -127.32   -127.20
+second frame, even residue (LSB)    0.498     0.496     0.500
+recovery_errors                     0         0         0
+CPU (s)                             56        61        54
+=================================== ========= ========= =========
+
+The same runs at reltol = 1e-5 gave the same figures to the last digit shown, with CPU times of 68 s (tt),
+67 s (ss_cold) and 63 s (ff_hot).
+
+Ten fixed-seed mismatch samples at ss_cold (``signoff sim signoff/guasar.toml recovery --corner ss_cold --samples 10
+-j 2``, the recovery_mismatch row) gave no wrong decision. Their trip points lay between -0.33 and +0.14 mV, the
+even residues of the first frame between 0.464 and 0.471 LSB and those of the second between 0.495 and 0.496 LSB.
+The eleven runs took 603 s of CPU, 55 s a run. Ten samples at ff_hot (the same command with -j 1) gave no wrong
+decision either, with trip points between -1.17 and +0.61 mV.
+
+Failures met
+~~~~~~~~~~~~
+
+The first run at ss_cold gave five wrong decisions, every even decision of the first frame. Those decisions saw
+-1.40 LSB in place of +0.5 LSB. The regular 35 um vref switch of the 64-unit driver, whose gate drive is vref
+alone, carried about 25 uA a micron at ss and -40 C and slewed the group from ground to vref at about 0.08 V/ns,
+so its bottom plate was still 26 mV short 28 ns after the clock edge. The switch is now a pfet_01v8_lvt at its
+minimum length of 0.35 um with 0.8 um a unit, 51 um on the 64-unit group. Hand runs of one 64-unit driver on
+group h1 of an extracted array at ss_cold, its other groups at vcm and its top plate free, gave the time from the
+select to the move's last 0.1 and 0.02 LSB (single-ended top plate):
+
+================================== ==================== ====================
+vref switch, width a unit          ground to vref (ns)  vcm to vref (ns)
+================================== ==================== ====================
+pfet_01v8, 0.55 um (before)        33.3 / 37.8          25.2 / 29.7
+pfet_01v8, 1.1 um                  18.0 / 20.3          13.8 / 16.1
+pfet_01v8_lvt, 0.55 um             17.3 / 20.2          14.1 / 17.0
+pfet_01v8_lvt, 0.8 um (now)        12.6 / 14.6          10.3 / 12.3
+pfet_01v8_lvt, 1.1 um              9.8 / 11.3           8.1 / 9.6
+================================== ==================== ====================
+
+The select reaches the driver about 4 ns after the falling edge, so the window is about 24 ns. The off switch
+has its gate at avdd, 0.5 to 0.7 V above its source, so the lvt device adds no measurable leakage. The powerdown
+bench at ff_hot gives 0.0213 uA, as before, and driver_settling falls from 0.0073 to 0.0036 LSB at ss_cold
+(dac_driver bench, each corner).
+
+At reltol = 1e-4 the search at ff_hot found no trip point. The decisions of the fine ramp alternated up to
+0.13 LSB either side of the trip point, and the run printed no figure. At 3e-5 they come in order, and the
+bench now runs at 3e-5.
+
+A run of ten mismatch samples at ff_hot found no trip point in one sample. The fine ramp's first decision, at the
+level where the first ramp had decided low, came out high. Hand runs of that sample with the ramp rising and
+falling gave the same stage outputs at every decision, and yet opposite decisions at one input, within 0.09 LSB of
+the rising ramp's trip point. The latch repeated its previous decision there, and the cause inside it was not
+traced. Every ramp step now follows a low decision, as in the frames, where each even decision follows a low odd
+one, and the fine ramp reaches one step beyond the coarse step at each end.
+
+In a hand run at ss_cold without mismatch, with the present driver, the second stage output at the even decisions
+of the first frame was 4 to 6 mV, against 44 mV in the second frame. Equalisation ends 9.7 ns after the falling
+edge, before the top plates have crossed the trip point, so the stages saturate again and recover late. The
+decisions still came 10.8 ns after the clk pin rose (10.2 ns in the second frame).
