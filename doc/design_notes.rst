@@ -933,3 +933,17 @@ In a hand run at ss_cold without mismatch, with the present driver, the second s
 of the first frame was 4 to 6 mV, against 44 mV in the second frame. Equalisation ends 9.7 ns after the falling
 edge, before the top plates have crossed the trip point, so the stages saturate again and recover late. The
 decisions still came 10.8 ns after the clk pin rose (10.2 ns in the second frame).
+
+The lvt vref switch raised the whole macro's common-mode shift. The adc bench, with the routed delay and the clock
+55% high at reltol 1e-4, gave 1.67, 2.51 and 1.61 mV at tt, ss_cold and ff_hot with the regular switch and 2.43,
+3.42 and 2.08 mV with the lvt one, against the 5 mV limit. The rise comes at the second evaluation, after step 2,
+where whole sub-arrays move to vcm. The larger gate of the lvt switch is the likely cause, and it was not traced
+further. A 0.55 um a unit lvt switch also passed the recovery bench without mismatch at ss_cold and would move the
+common mode less, with less settling margin.
+
+Two findings of the recovery work are open. The driver settling bench loads the 64-unit driver with one 8.4 pF
+capacitor, lighter than the extracted group with its bottom-plate parasitics, and a hand run of the regular switch
+on the extracted group left 0.156 LSB after a 24 ns move from vcm to vref against the 0.0073 LSB that the bench
+gave then. That hand run lacked the kit's spinit, so its figure is approximate, and the move has not been rerun
+with the lvt switch there; the recovery bench covers it on the extracted array. The latch repeated its previous
+decision once within 0.09 LSB of the trip point (above), and the cause was not traced.

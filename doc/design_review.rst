@@ -217,3 +217,72 @@ was shown in the comparator. The four findings are below.
      - The row was removed from the pending list once wake_us was met at every corner.
      - adc bench wake_us: 1.4377, 1.4378 and 1.4376 us at tt, ss_cold and ff_hot.
 
+
+Review of the converter's timing
+--------------------------------
+
+After the specification was signed off, a reviewer who had no part in the design read the model and its runner,
+the model bench and its block decks, the agreement bench, the comparator, switch, driver, top-level and array
+netlists, the layout script and the extracted array, and worked cases by hand; it also ran one leakage run and a
+near-Nyquist sine through the whole macro outside the project. A second review read the plans of the next steps
+with the comparator, driver, top-level and sequencer netlists, the adc and comparator benches, the model, the
+constraint and the flow script. The findings below concern the converter's timing on transistors and are fixed in
+the design. The other findings of those reviews concern the model, the datasheet, the CI time and the drawn
+comparator, and are not covered yet. Figures come from the schematics with the extracted capacitor array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Recovery at ss_cold was shown only with ideal plates and the co-simulation's 0.3 ns delay. With the routed
+       sequencer's delay the 64-unit group's move to vref reaches 99.9% only just before the next evaluation,
+       and the equalisation pulse ends while most of the old residue is still on the plates.
+     - medium
+     - A recovery bench with the comparator, the real drivers of the 64-unit and 1-unit groups on each side and
+       the extracted arrays, the selects at the routed slow-corner delay and the clock 55% high. Its first run
+       at ss_cold was wrong on every +0.5 LSB decision after -255.5 LSB: the regular vref switch slewed the
+       64-unit group from ground to vref and was 26 mV short 28 ns after the edge. The vref switch is now a
+       pfet_01v8_lvt of 0.8 um a unit at L = 0.35 um (51 um on the 64-unit group).
+     - recovery row, 0 wrong decisions at tt, ss_cold and ff_hot in frames of -255.5 and -127.5 LSB against
+       +0.5 LSB, read at the cmp pin 20 ns after the clk pin; recovery_mismatch row, 0 over 10 samples at ss_cold
+       (recovery bench, schematics with the extracted arrays). The planted narrow vref switch fault was redone
+       on the new width.
+   * - 5
+     - The latch's decision time at ss_cold had no row. The worst mismatch sample took 14.3 ns against the
+       sequencer's 15 ns cmp budget, from clkc on nodes without wire loads.
+     - low
+     - DECISION_FIX
+     - DECISION_RUN
+   * - 7
+     - The whole-macro decks ran at ngspice's default reltol of 1e-3, which lets a decision with less than about
+       0.3 LSB of margin go either way. A near-Nyquist sine at ff_hot lost 2.6 dB of SINAD to it, the adc bench's
+       first code at tt read 25 against 24 at 1e-4, and the agreement deck read 204 where the adc bench read 205.
+     - medium
+     - The adc deck, the agreement bench's transistor deck and the powerdown deck run at reltol 1e-4, the recovery
+       bench at 3e-5. Each was run at a tolerance three times tighter at tt, ss_cold and ff_hot with the same
+       figures (design notes, tolerance of the whole-macro decks, and recovery with real drivers).
+     - Convergence runs of the adc, agreement and powerdown benches at 1e-4 and 3.3e-5, and of the recovery bench
+       at 3e-5 and 1e-5, at the three corners: the same six codes (24, 205, 410, 563, 767, 999) at both
+       tolerances, and the agreement deck reads the adc bench's codes at every corner.
+   * - 8
+     - Every timing budget assumed a 50% clock where the plan allows 45 to 55%. At 55% high the DAC has 28.1 ns
+       from the falling edge, and the ss_cold move to vref that was 0.086% short at 31.25 ns is about 0.25% short.
+     - high
+     - Each budget is set at the duty limit hardest for it. The constraint's clock is 55% high with a 23.875 ns
+       output delay, so the 4.25 ns output budget leaves the DAC 23.875 ns, and paths from a rising to a falling
+       edge (cmp) get the 45% case as 6.25 ns of extra setup uncertainty. The adc, agreement and recovery benches
+       run with the clock 55% high, and the driver settling bench reads the top plate 23.875 ns after the port.
+     - flow: +0.235 ns of setup slack at ss_n40C_1v60 and +0.156 ns of hold slack at ff_n40C_1v95, cmp 7.1 ns.
+       driver_settling row at 23.875 ns. recovery and recovery_mismatch rows at 55% high.
+   * - 10
+     - The decision-time bound was set before the wire loads that must meet it. The constraint took cmp 15 ns
+       after clk through the and2 and the output buffer, while 14.3 ns was taken from clkc on bare nodes.
+     - medium
+     - DECISION10_FIX
+     - DECISION10_RUN
