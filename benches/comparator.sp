@@ -1,13 +1,14 @@
-guasar comparator: offset through the auto-zero cycle, decision time, recovery, kickback, input capacitance, current
+guasar comparator: offset through the auto-zero cycle, decision time from clk to cmp, kickback, input capacitance, current
 
+* clk is high for 45% of the period, the duty limit that leaves the decision the least time
 .param tclk = 62.5n
 .param tframe = {16*tclk}
-.param duty = 0.5
-.param filtered = 0
+.param duty = 0.45
 
 * supplies, the comparator alone on vavdd
 vavdd avdd 0 {vdd}
 vctl ctl 0 {vdd}
+vdvdd dvdd 0 {vdd}
 
 * bias source, a pmos mirror diode on a supply of its own
 vbiasref biasref 0 {vdd}
@@ -22,21 +23,31 @@ xcmdec2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * controls, one frame from cycle 15 rising
 vclks clks 0 pulse(0 {vdd} 0 1n 1n {duty*tclk - 1n} {tclk})
+rclk clks clk 50
 vcmpens cmpens 0 pulse(0 {vdd} {5.75*tclk} 1n 1n {10*tclk - 1n} {tframe})
 vazs azs 0 pulse({vdd} 0 {4.5*tclk} 1n 1n {11.5*tclk - 1n} {tframe})
 visos isos 0 pulse(0 {vdd} {5.5*tclk} 1n 1n {10.5*tclk - 1n} {tframe})
 vsmps smps 0 pulse({vdd} 0 {5*tclk} 1n 1n {11*tclk - 1n} {tframe})
-xbclk clks 0 0 ctl ctl clk sky130_fd_sc_hd__buf_2
 xbcmpen cmpens 0 0 ctl ctl cmpen sky130_fd_sc_hd__buf_2
-xgclk clk cmpen 0 0 ctl ctl clkc sky130_fd_sc_hd__and2_1
 xbaz azs 0 0 ctl ctl az sky130_fd_sc_hd__buf_2
 xbiso isos 0 0 ctl ctl iso sky130_fd_sc_hd__buf_2
 xbsmp smps 0 0 ctl ctl smp sky130_fd_sc_hd__buf_2
 
+* clock path as at the top level, clkd being the sequencer's clk pin
+* The gates on avdd sit on vctl, so that vavdd carries the comparator alone. The sequencer's clock
+* tree starts at a clkbuf_16 on its clk pin, here its rising input capacitance from the kit's
+* Liberty (7.3 to 8.2 fF), because the cell itself cost a quarter of the run time.
+xbclk clk 0 0 dvdd dvdd clkd sky130_fd_sc_hd__clkbuf_1
+cclkroot clkd 0 8f
+cwclkd clkd 0 30f $ estimated wire, about 300 um of metal2 to the sequencer and the comparator
+xgclk clkd cmpen 0 0 ctl ctl clkc sky130_fd_sc_hd__and2_1
+cwclkc clkc 0 3f $ estimated wire, the and2 beside the comparator
+
 * differential drive of the bottom plates
 * diff = a + b*(decision count) + c*(alternating sign), switched on just after the sampling
 * switches open, so each frame samples zero and its decisions see the steps. The steps come
-* 3 ns after each falling edge, as the dac's do. a, b and c are sources set from .control.
+* 3 ns after each falling edge and take 1 ns, so they end inside the equalisation pulse at every
+* corner. a, b and c are sources set from .control.
 va pa 0 0
 vb pb 0 0
 vc pc 0 0
@@ -52,18 +63,10 @@ vsign sign 0 pwl(0 1 {(6+duty)*tclk+3n} 1 {(6+duty)*tclk+4n} -1 {(7+duty)*tclk+3
 vframe frame 0 pwl(0 0 {tframe + 100n} 0 {tframe + 101n} 10)
 bdiff diff 0 v = v(g) * (v(pa) + v(pb) * (v(count) + v(frame)) + v(pc) * v(sign))
 
-* dac settling for the recovery frame
-* A resistor in series with the bottom plates would settle in picoseconds, because the top plates
-* float. The drive itself goes through 74 ohm on 34 pF instead, so the top plates settle in 2.5 ns.
-rsettle diff settled 74
-csettle settled 0 34p
-vfiltered select 0 {filtered}
-bdrive drive 0 v = v(select) * v(settled) + (1 - v(select)) * v(diff)
-
 * 20 mV step on the p side once the last equalisation has ended, for the input capacitance
 vstep step 0 pulse(0 20m {15.5*tclk + 14n} 1n 1n {tclk} {tframe})
-bbotp botp 0 v = {vref/2} + 0.5 * v(drive) + v(step)
-bbotn botn 0 v = {vref/2} - 0.5 * v(drive)
+bbotp botp 0 v = {vref/2} + 0.5 * v(diff) + v(step)
+bbotn botn 0 v = {vref/2} - 0.5 * v(diff)
 
 * top plates, 34 pF a side, sampled at vcm through a kit switch
 xcp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65
@@ -84,19 +87,24 @@ bbottom bottom 0 v = v(botp) - v(botn)
 * comparator, p input through a sense source
 vsense topp inp 0
 xdut inp topn vcm az iso clkc vbp outp outn avdd 0 comparator
-xloadp outp 0 0 ctl ctl loadp sky130_fd_sc_hd__buf_1
-xloadn outn 0 0 ctl ctl loadn sky130_fd_sc_hd__buf_1
 
-* The latch resolves in under a nanosecond at ff_hot, where the default tolerance decided
-* 20 mV at the latch input either way. The tighter one adds little run time.
+* result to the sequencer's cmp pin, whose input buffer is a buf_2, and an equal load on outn
+xbcmpp outp 0 0 ctl ctl cmp sky130_fd_sc_hd__buf_1
+xbcmpn outn 0 0 ctl ctl cmp_unused sky130_fd_sc_hd__buf_1
+xcmpin cmp 0 0 dvdd dvdd cmpin sky130_fd_sc_hd__buf_2
+cwcmp cmp 0 30f $ estimated wire, about 300 um of metal2 to the sequencer
+
+* cmp low before the first decision, which is high, so that every decision of a frame toggles it
+.ic v(xdut.q)=0
+
+* At the default tolerance the latch decided 20 mV at its input either way at ff_hot, and with a
+* tail four times wider even 1e-4 moved the trip point there by 0.4 mV. With this tail the figures
+* at 1e-4 are those of a run at 3.3e-5.
 .option reltol=1e-4
-
-* mismatch samples run the offset search alone, see below
-.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 set num_threads=1
-save v(clkc) v(outp) v(outn) v(top) v(bottom) v(cm) v(inp) v(avdd) v(track) i(vavdd) i(vsense)
+save v(clkd) v(clkc) v(cmp) v(outp) v(top) v(bottom) v(cm) v(inp) v(avdd) v(track) i(vavdd) i(vsense)
 let period = 62.5e-9
 let frame = 16 * period
 
@@ -158,11 +166,10 @@ set trip = "$&trip"
 let halflsb = v(track)[0] / 512 / $ratio
 set halflsb = "$&halflsb"
 
-* The frames below feed rows that are judged at the nominal corners, so a mismatch sample stops
-* after its offset. That saves a quarter of each of the 90 sample runs.
-if mismatch eq 0
-
 * one frame of decisions 0.5 lsb either side of the trip point, alternating
+* Each delay runs from clkd rising through half supply to cmp crossing it. A decision counts only
+* when cmp has crossed the right way before clkd falls, without crossing back, and is within a
+* tenth of the supply of its rail there.
 alter va dc = $trip
 alter vb dc = 0
 alter vc dc = $halflsb
@@ -170,33 +177,34 @@ tran 0.2n 1u
 let worst = 0
 let good = 1
 let index = 1
-while index lt 10
+while index le 10
+  let search = (5 + index) * period - 5e-9
   let edge = -1
-  let rise = index + 1
-  meas tran edge when v(clkc) = $half rise=$&rise
-  let settled = edge + period / 2 - 2e-9
-  let high = -1
-  let low = -1
-  meas tran outpend find v(outp) at=$&settled
-  if index - 2 * floor(index / 2) eq 0
-    meas tran high when v(outp) = $half rise=1 td=$&edge
-    meas tran low when v(outn) = $half fall=1 td=$&edge
-    let right = outpend gt $half
+  let fall = -1
+  let cross = -1
+  let back = -1
+  let level = -1
+  meas tran edge when v(clkd) = $half rise=1 td=$&search
+  meas tran fall when v(clkd) = $half fall=1 td=$&edge
+  if index - 2 * floor(index / 2) eq 1
+    meas tran cross when v(cmp) = $half rise=1 td=$&edge
+    meas tran back when v(cmp) = $half fall=1 td=$&cross
+    meas tran level find v(cmp) at=$&fall
+    let right = level gt 0.9 * v(avdd)[0]
   else
-    meas tran high when v(outn) = $half rise=1 td=$&edge
-    meas tran low when v(outp) = $half fall=1 td=$&edge
-    let right = outpend lt $half
+    meas tran cross when v(cmp) = $half fall=1 td=$&edge
+    meas tran back when v(cmp) = $half rise=1 td=$&cross
+    meas tran level find v(cmp) at=$&fall
+    let right = level lt 0.1 * v(avdd)[0] and level gt -0.5
   end
-  if edge lt 0 or high lt 0 or low lt 0 or right eq 0
+  if edge lt 0 or fall lt edge or cross lt edge or cross gt fall or right eq 0
     let good = 0
-  else
-    let delay = high - edge
-    if low - edge gt delay
-      let delay = low - edge
-    end
-    if delay gt worst
-      let worst = delay
-    end
+  end
+  if back gt 0 and back lt fall
+    let good = 0
+  end
+  if cross - edge gt worst
+    let worst = cross - edge
   end
   let index = index + 1
 end
@@ -274,49 +282,6 @@ meas tran supply avg i(vavdd) from=0 to=1u
 if supply lt 1
   let iavg = -1e6 * supply
   echo "iavg_ua = $&iavg"
-end
-
-* recovery frame: odd decisions at -256 lsb, even ones at +0.5 lsb, dac settling, clock high
-* for 55% of the cycle
-alterparam duty = 0.55
-alterparam filtered = 1
-reset
-let base = $trip - 255.5 * $halflsb
-let swing = -256.5 * $halflsb
-set base = "$&base"
-set swing = "$&swing"
-alter va dc = $base
-alter vb dc = 0
-alter vc dc = $swing
-tran 0.2n 1u
-let errors = 0
-let found = 1
-let index = 1
-while index le 10
-  let edge = -1
-  meas tran edge when v(clkc) = $half rise=$&index
-  if edge lt 0
-    let found = 0
-  else
-    let settled = edge + 0.55 * period - 2e-9
-    let outpend = -1
-    meas tran outpend find v(outp) at=$&settled
-    if outpend lt -0.5
-      let found = 0
-    end
-    if index - 2 * floor(index / 2) eq 0
-      let wrong = outpend lt $half
-    else
-      let wrong = outpend gt $half
-    end
-    let errors = errors + wrong
-  end
-  let index = index + 1
-end
-if found eq 1
-  echo "recovery_errors = $&errors"
-end
-
 end
 .endc
 

@@ -51,10 +51,10 @@ xstore_a hold_a pre_a sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 150 fF, about fou
 xstore_b hold_b pre_b sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ matches xstore_a
 
 * second stage
-xtail2 tail2 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA/um from vbp, 8 uA
-xin2_a amp_a hold_a tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gmid.csv lvt L=0.5 at 0.5 uA/um, vgs 0.44 V at tt and 0.67 V at ss_cold; offset stored
+xtail2 tail2 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.5 uA/um from vbp, 7 uA, which sets the latch inputs low enough for its pair at ss_cold
+xin2_a amp_a hold_a tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gmid.csv lvt L=0.5 at 0.44 uA/um, vgs 0.44 V at tt and 0.66 V at ss_cold; offset stored
 xin2_b amp_b hold_b tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xin2_a
-xload2_a amp_a avss avss sky130_fd_pr__res_high_po_0p35 l=138 $ 138 kohm, 0.53 V at tt, 0.49 to 0.56 V over the corners
+xload2_a amp_a avss avss sky130_fd_pr__res_high_po_0p35 l=138 $ 138 kohm, 0.47 V at tt, 0.43 to 0.49 V over the corners
 xload2_b amp_b avss avss sky130_fd_pr__res_high_po_0p35 l=138 $ matches xload2_a
 xeq2 amp_a eq amp_b avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron.csv nfet at 0.6 V, ss_cold; 3.1 kohm against 276 kohm
 
@@ -68,7 +68,7 @@ xzero_b hold_b az amp_b avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * No kick-cancelling capacitors. The tail already pulls the amp nodes down as clkb falls, and
 * capacitors from clkb took a saturated amp node to -0.42 V at ss_cold and turned xzero on.
 xtail tail clkb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel keeps the fast corner's decision above the time step
-xlatch_in_a drain_a amp_a tail avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular, half the lvt mismatch for the area; gmid.csv 0.4 uA/um at 1.14 V and ss_cold sets the decision time there
+xlatch_in_a drain_a amp_a tail avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular, half the lvt mismatch for the area; gmid.csv 1.3 uA/um at 1.21 V and ss_cold sets the decision time there
 xlatch_in_b drain_b amp_b tail avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xlatch_in_a
 xcross_pa latch_a latch_b drain_a avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, minimum length
 xcross_pb latch_b latch_a drain_b avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xcross_pa
@@ -100,5 +100,24 @@ xoutp_p outp qb avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58
 xoutp_n outp qb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay.csv ss_cold 20 fF, 0.07 ns
 xoutn_p outn q avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay.csv ss_cold 20 fF, hvt for power-down leakage
 xoutn_n outn q avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay.csv ss_cold 20 fF, 0.07 ns
+
+* estimated wire loads
+cwpre_a pre_a avss 3f $ about 30 um of metal1 from the pair to its storage capacitor and load
+cwpre_b pre_b avss 3f $ matches cwpre_a
+cwhold_a hold_a avss 3f $ about 30 um from the storage capacitor to the second stage gate
+cwhold_b hold_b avss 3f $ matches cwhold_a
+cwamp_a amp_a avss 3f $ about 30 um from the second stage to the latch gate and back to the zero switch
+cwamp_b amp_b avss 3f $ matches cwamp_a
+cwdrain_a drain_a avss 1f $ about 10 um inside the latch
+cwdrain_b drain_b avss 1f $ matches cwdrain_a
+cwlatch_a latch_a avss 1f $ about 10 um inside the latch
+cwlatch_b latch_b avss 1f $ matches cwlatch_a
+cwclkb clkb avss 2f $ about 20 um to the tail and four reset gates
+cwsetb setb avss 1f $ about 10 um to the sr latch
+cwclearb clearb avss 1f $ matches cwsetb
+cwq q avss 1f $ about 10 um inside the sr latch
+cwqb qb avss 1f $ matches cwq
+cwoutp outp avss 2f $ about 20 um to the edge of the block
+cwoutn outn avss 2f $ matches cwoutp
 
 .ends comparator

@@ -57,11 +57,15 @@ Comparator
 The comparator is a PMOS-input dynamic latch behind two auto-zeroed stages. The top plates reach the first stage
 through nmos isolation switches, and during auto-zero its gates are shorted to vcm instead. The first stage is an
 lvt-PMOS pair (W = 20 um, L = 0.5 um) with a 10 uA tail and 124 kohm loads to avss, and its output offset is stored
-on 150 fF capacitors. The second stage is an lvt-PMOS pair with an 8 uA tail and 138 kohm loads to avss. During
+on 150 fF capacitors. The second stage is an lvt-PMOS pair with a 7 uA tail and 138 kohm loads to avss. During
 auto-zero nmos switches tie each of its gates to its own drain, so its offset is stored as well and its outputs rest
-at 0.53 V at tt (0.49 V at ff_hot, 0.56 V at ss_cold). A PMOS StrongARM latch, clocked by the inverse of clkc,
+at 0.47 V at tt (0.43 V at ff_hot, 0.49 V at ss_cold). A PMOS StrongARM latch, clocked by the inverse of clkc,
 resolves the second stage outputs. Its input pair is a regular pfet_01v8 (W = 4 um, L = 0.5 um). The latch outputs
 reset low and drive a NAND SR latch through inverters, and the SR latch holds the decision while the latch resets.
+
+Until the block is drawn, its netlist carries estimated wire loads to avss, equal on the two halves: 3 fF on each
+stage node (pre, hold and amp), 1 fF on each latch, latch drain and SR latch node, and 2 fF on clkb and on each
+output.
 
 The DAC switches on each falling edge of clkc. From that edge the block shorts the outputs of both stages for 9.7 ns
 at ss_cold, 7.6 ns at tt and 6.3 ns at ff_hot (hand runs of the bench with eq probed), so that a saturating residue
@@ -71,8 +75,9 @@ are not disturbed. In power-down all controls are low and vbp sits at avdd, so t
 powerdown bench at ff_hot gives 0.021 uA for the whole macro with this comparator.
 
 The stage gains below were taken by hand from the alternating frame of the comparator bench without mismatch, with
-the earlier lvt latch, whose stages are the same. Most of the remaining offset is the latch's own, 8 to 10 mV sigma
-at the second stage outputs, divided by this gain.
+the earlier lvt latch and the second stage at 8 uA. At 7 uA the gm/ID table gives the second stage about a tenth
+less gain, which was not measured again. Most of the remaining offset is the latch's own, 8 to 10 mV sigma at the
+second stage outputs, divided by this gain.
 
 =============  ===========  ============  =====
 Corner         First stage  Second stage  Total
@@ -85,42 +90,78 @@ ff_hot         4.9          3.5           17
 Testbench
 ~~~~~~~~~
 
-The comparator bench runs four transients. Three ramps find the trip point through the auto-zero cycle. A frame of
-decisions 0.5 LSB either side of the trip point gives the decision time, the top-plate kick and move, and the input
-capacitance. A recovery frame then alternates decisions at -256 LSB and +0.5 LSB about the trip point, with the
-clock high for 34.4 ns (55% duty), and counts the wrong decisions. In that frame the DAC settles in 2.5 ns. Because
-the top plates float, a resistor in series with the bottom plates would settle in picoseconds, so the bench filters
-the drive through 74 ohm on 34 pF instead. One run takes about 37 s of CPU at ss_cold.
+The comparator bench runs four transients with the clock high for 45% of the cycle, the duty limit that leaves a
+decision the least time. Three ramps find the trip point through the auto-zero cycle. A frame of ten decisions,
+alternating 0.5 LSB either side of the trip point, then gives the decision time, the top-plate kick and move, the
+input capacitance and the current. Every run, each mismatch sample included, runs all four transients.
+
+The clock reaches the comparator as it does at the top level. clk passes a clkbuf_1 on dvdd to clkd, which is the
+sequencer's clk pin, and the and2 with cmpen makes clkc from clkd. outp drives the sequencer's cmp pin through a
+buf_1, and outn drives an equal buf_1. The sequencer's side is represented by a buf_2 on cmp, its input buffer in
+the routed netlist, and by 8 fF on clkd for its clock root, a clkbuf_16 whose rising input capacitance is 7.3 to
+8.2 fF in the kit's Liberty. The bench adds estimated wire loads of 30 fF on clkd and on cmp (about 300 um of
+metal2 each) and 3 fF on clkc.
+
+decision_ns is the longest delay in the frame from clkd rising through half the supply to cmp crossing it. It is
+printed only when every decision has crossed the right way before clkd falls, has not crossed back, and lies within
+a tenth of the supply of its rail when clkd falls. The SR latch starts with cmp low, so that the first decision,
+which is high, toggles cmp as the others do. The bound of the decision_time row, 20 ns, is the input delay that the
+sequencer's timing constraint gives cmp.
+
+The bench runs at reltol = 1e-4, shown converged below. One run without mismatch takes 29 to 32 s of CPU and one
+mismatch sample about 31 s. With the recovery frame, and with the samples stopping after the offset search, they
+took 35 to 43 s and 27 to 28 s. A generated deck that is rerun by hand must be run with the .spiceinit of its run
+folder (ngspice's hsa compatibility mode), because without it the same deck gave decisions up to 0.1 ns faster at
+ss_cold and an offset 0.1 mV apart at ff_hot.
+
+Recovery from a saturating residue is left to a bench with real drivers on the extracted array.
 
 Results
 ~~~~~~~
 
-All figures come from the comparator bench on the schematic. The offset rows use 30 fixed-seed mismatch samples at
-each corner, and every other figure comes from the run without mismatch at the same corner.
+All figures come from the comparator bench on the schematic with its estimated wire loads, run as
+``signoff sim signoff/guasar.toml comparator --corner CORNER``, with ``--samples 30 -j 2`` for the mismatch
+figures. The offset rows and the slowest decision come from 30 fixed-seed mismatch samples at each corner, and
+every other figure from the run without mismatch at the same corner.
 
-=============================================  ========  ========  ========
-Figure                                         tt        ss_cold   ff_hot
-=============================================  ========  ========  ========
-offset, mean (mV)                              -0.005    -0.004    -0.019
-offset, 3 sigma about the mean (mV)            0.856     0.574     1.688
-decision time for 0.5 LSB (ns)                 3.28      9.88      2.06
-wrong decisions in the recovery frame          0         0         0
-input capacitance (fF)                         19.7      19.2      20.7
-top-plate common-mode kick (mV)                0.029     0.020     0.042
-top-plate difference move in evaluation (mV)   0.000004  0.000002  0.000013
-average current (uA)                           19.2      18.5      19.8
-=============================================  ========  ========  ========
+================================================  ========  ========  ========
+Figure                                            tt        ss_cold   ff_hot
+================================================  ========  ========  ========
+offset, mean (mV)                                 -0.090    -0.060    -0.173
+offset, 3 sigma about the mean (mV)               0.896     0.598     1.678
+decision time from clk to cmp, 0.5 LSB (ns)       3.98      9.10      2.68
+decision time, slowest of the 30 samples (ns)     4.44      12.24     2.87
+input capacitance (fF)                            19.7      17.6      21.0
+top-plate common-mode kick (mV)                   0.027     0.018     0.039
+top-plate difference move in evaluation (mV)      0.000003  0.000001  0.000008
+average current (uA)                              18.4      17.8      19.1
+================================================  ========  ========  ========
 
-The recovery frame gave no wrong decision in any of the 30 mismatch samples at any of the three corners either.
-Over those samples the decision time reached 14.3 ns at ss_cold, the input capacitance 22.1 fF and the current
-20.7 uA at ff_hot.
+The decision_time row reads 12.24 ns at ss_cold in sample 9, which is also the slowest sample at tt and ff_hot.
+Over the samples the input capacitance reached 21.6 fF and the current 19.96 uA at ff_hot.
+
+The runs below at reltol = 3.3e-5 leave the figures as they are. Without mismatch the two halves are identical and
+the trip point lies exactly on a step of the fine ramp, so that decision falls either way and the offset reads
+-0.025 or +0.025 mV. The input capacitance moves by up to 0.6 fF between the two tolerances.
+
+=============================  =======================  =======================
+Run                            reltol 1e-4              reltol 3.3e-5
+=============================  =======================  =======================
+ss_cold, no mismatch           9.096 ns, -0.025 mV      9.091 ns, -0.025 mV
+ss_cold, sample 9              12.240 ns, 0.3240 mV     12.234 ns, 0.3240 mV
+tt, no mismatch                3.976 ns, -0.025 mV      3.977 ns, -0.025 mV
+tt, sample 16                  4.372 ns, -0.7235 mV     4.374 ns, -0.7235 mV
+ff_hot, no mismatch            2.682 ns, -0.025 mV      2.678 ns, +0.025 mV
+ff_hot, sample 16              2.868 ns, -1.4221 mV     2.866 ns, -1.4220 mV
+=============================  =======================  =======================
 
 The top-plate move is taken with ideal bottom plates from the start of each evaluation to 1 ns before its end. It
 shows that the comparator's kick does not move the top-plate difference by any measurable amount, so the move that
 the adc bench reports as settling_lsb does not come from that kick.
 
-The hand-run noise deck estimates 194 uV rms at the input at tt, and 275 uV (0.12 LSB) with the noise that
-auto-zero samples. This is an estimate from .noise.
+The noise estimate and the adc runs below were made before the estimated wire loads and the 7 uA second stage,
+and were not repeated. The hand-run noise deck estimates 194 uV rms at the input at tt, and 275 uV (0.12 LSB) with
+the noise that auto-zero samples. This is an estimate from .noise.
 
 With this comparator the adc bench gave exact codes at ss_cold and at ff_hot, one run at each corner on the
 schematic with the schematic DAC.
@@ -133,10 +174,10 @@ ss_cold  25    205    410    563    767    998    1.49          0.019
 ff_hot   25    205    410    563    767    998    2.15          0.033
 =======  ====  =====  =====  =====  =====  =====  ============  =============
 
-The fifth input is the +255.5 LSB case, and its code (767) needs the recovery that the comparator bench's frame
-checks. These runs still read settling_lsb at the clock edge. It fell from 0.169 LSB at ss_cold and 0.120 LSB at
-ff_hot with the second comparator, whose latch kicked the stage outputs back onto the top plates at the edge (next
-section). Why the present latch gives a smaller spike there was not traced by a run.
+The fifth input is the +255.5 LSB case, and its code (767) needs the comparator to recover from the saturating
+residue of the first decision. These runs still read settling_lsb at the clock edge. It fell from 0.169 LSB at
+ss_cold and 0.120 LSB at ff_hot with the second comparator, whose latch kicked the stage outputs back onto the top
+plates at the edge (next section). Why the present latch gives a smaller spike there was not traced by a run.
 
 Failures met
 ~~~~~~~~~~~~
@@ -185,7 +226,7 @@ capacitor with 370 kohm and an inverter of L = 1 um bring it under 20 uA.
 
 The input capacitance first read 0.09 fF at ff_hot, because the bench's 20 mV step fell where equalisation
 released the stage outputs and their swing fed back through the first stage's gate to drain capacitance. The step
-now comes 14 ns after the last falling edge, after equalisation has ended at every corner.
+now comes 17 ns after the last falling edge (14 ns at a 50% clock), after equalisation has ended at every corner.
 
 With an lvt latch input pair (W = 2 um, L = 0.5 um) the offset row failed at ff_hot, with 3 sigma of 3.02 mV about
 a mean of 0.16 mV over 30 samples (tt 1.58 mV, ss_cold 1.06 mV). The latch offset of about 16 mV at the second stage
@@ -194,8 +235,31 @@ difference on the second stage gates then drifted by about 2.4 mV at every decis
 frame disagreed with the later ones. That drift was not traced to a single device. A regular pfet_01v8 pair of
 W = 4 um matches about twice as well for its area, and on the same ten seeds at ff_hot the offset sigma fell from
 0.80 to 0.43 mV, with no drift. The price is speed at ss_cold, where its gates at 0.56 V leave about 1.14 V of
-gate drive. A 0.5 LSB decision there takes 9.9 ns without mismatch and up to 14.3 ns over the 30 samples,
-against 1.9 ns with the lvt pair and the 20 ns that a decision may take.
+gate drive. A 0.5 LSB decision there took 9.9 ns without mismatch and up to 14.3 ns over the 30 samples, from
+clkc to the outputs on nodes without wire loads, against 1.9 ns with the lvt pair.
+
+With the estimated wire loads, and measured from the sequencer's clk pin to its cmp pin, the same decision at
+ss_cold took 13.0 ns without mismatch. In a hand run of the frame the latch's drain nodes took 5 ns to reach 0.8 V,
+because with 1.14 V of gate drive the input pair carries only about 0.4 uA/um. A latch tail of W = 4 um and
+L = 0.5 um in place of W = 1 um and L = 1 um brought the decision to 9.5 ns, but over 30 samples at ss_cold it still
+reached 16.8 ns. The slow samples were slow in both directions. Their second stage outputs sat up to 53 mV higher at
+the decision (a common mode of 0.61 V in the slowest against 0.56 V without mismatch), which takes as much gate
+drive from the latch pair. vbp moved with them, so the level follows the mismatch of the bias mirrors through the
+138 kohm loads. A wider latch pair (W = 8 um) was slower, 14.1 ns against 12.8 ns in a hand run of the frame,
+because its drain capacitance grew faster than its current.
+
+The wider tail also broke the bench's tolerance. At reltol = 1e-4 the bench gave an offset of -0.42 mV at ff_hot
+without mismatch, because the medium and fine ramps took decisions high up to 0.4 mV below the trip point, where
+runs at 3.3e-5 and 1e-5 gave 0.025 mV either way, one step of the fine ramp. With the second stage at 7 uA as well,
+the sample furthest from the mean at ff_hot read -2.07 mV at 1e-4 and -1.67 mV at 3e-5 and 1e-5, and the lower
+3 sigma bound of the offset came to -2.09 mV against the row's -2.34 mV. The same sample reads -1.42 mV with the
+narrow tail.
+
+The second stage now runs at 7 uA instead of 8 uA (xtail2 of W = 14 um), so its outputs rest about 0.06 V lower, and
+the latch keeps its tail of W = 1 um and L = 1 um, with which the bench at 1e-4 is converged. The slowest decision
+at ss_cold then leaves room within the row's 20 ns for the drawn block's extraction, and the offset row holds at
+every corner (see Results). By the gm/ID table the second stage loses about a tenth of its gain. The block draws
+0.7 uA less than before.
 
 Top plates during an evaluation
 -------------------------------
