@@ -68,7 +68,8 @@ def netlist():
     # the arrays' own wiring comes with their extraction. Each top pin lies 10.6 um from its array's inner edge, so
     # with the switch and comparator between the two arrays the route is taken as 50 um of 0.8 um metal4: 4 fF at
     # Magic's 8.4 aF/um2 and 37 aF/um an edge
-    lines += ["* estimated wire loads", "cwtopp topp avss 4f", "cwtopn topn avss 4f", "cwvcm vcm avss 400f", "cwvref vref avss 800f", ""]
+    lines += ["* estimated wire loads", "cwtopp topp avss 4f", "cwtopn topn avss 4f", "cwvcm vcm avss 400f", "cwvref vref avss 800f",
+              "cwclkd clkd dvss 30f", "cwcmpd cmpd avss 30f", ""]
     lines += [".ends guasar", ""]
     return "\n".join(lines)
 
