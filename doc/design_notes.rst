@@ -852,6 +852,25 @@ has its gate at avdd, 0.5 to 0.7 V above its source, so the lvt device adds no m
 bench at ff_hot gives 0.0213 uA, as before, and driver_settling falls from 0.0073 to 0.0036 LSB at ss_cold
 (dac_driver bench, each corner).
 
+The lvt switch costs common mode. The adc bench with the routed delay and the 55% clock (``signoff sim
+signoff/guasar.toml adc --corner CORNER --samples 0``, at its own tolerance) gave with the earlier and the present
+driver:
+
+=======  ============================  ============================  ==================
+Corner   Codes, earlier driver         Codes, present driver         cm_shift (mV)
+=======  ============================  ============================  ==================
+tt       24, 205, 410, 563, 767, 999   24, 205, 410, 563, 767, 999   1.67, then 2.43
+ss_cold  25, 205, 410, 563, 767, 998   24, 205, 410, 563, 767, 999   2.51, then 3.42
+ff_hot   24, 205, 410, 563, 768, 999   24, 205, 410, 563, 767, 998   1.61, then 2.08
+=======  ============================  ============================  ==================
+
+The worst common mode comes at the second evaluation of every conversion, after step 2 has turned off the vref
+switches of one side's high sub-array and joined their bottom plates to vcm. At ss_cold it stands 3.0 to 3.4 mV
+above its value at the end of sampling, against 2.1 to 2.5 mV with the earlier driver, and it is back within
+0.8 mV by the third evaluation. The larger gate of the lvt switch is the likely cause, which was not traced
+further. The inputs at -0.95 and +0.95 of full scale lie within a tenth of an LSB of a code edge, so their codes
+move with such changes.
+
 At reltol = 1e-4 the search at ff_hot found no trip point. The decisions of the fine ramp alternated up to
 0.13 LSB either side of the trip point, and the run printed no figure. At 3e-5 they come in order, and the
 bench now runs at 3e-5.
