@@ -3,7 +3,9 @@ Crossings
 
 The sign-off corners pair slow devices with cold and low supply and fast devices with hot and high supply. The
 specification's ranges (1.7 to 1.9 V, -40 to 85 C, and the kit's resistor and capacitor corners) also allow the
-crossings below. Each block's shortest bench was run once at each of them, outside CI.
+crossings below. Each block's shortest bench was run once at each of them, outside CI. The runs were made before
+the drivers' lvt vref switch, the comparator's wire loads and second-stage current, and the move of the recovery
+frame from the comparator bench to a recovery bench of its own, and were not repeated since.
 
 =================  =======  ======  =====  ==========  ==========
 Corner             Process  Supply  Temp   Resistors   Capacitors

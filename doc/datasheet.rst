@@ -39,7 +39,7 @@ Pin           Direction  Function
 vinp, vinn    input      differential analog input, common mode vref/2
 vref          input      reference, 1.2 V; sets the full scale and feeds the DAC drivers and vcm
 ibias         input      bias current, 5 uA sourced into the pin from avdd
-clk           input      conversion clock, 16 MHz, 50% duty cycle
+clk           input      conversion clock, 16 MHz, high for 45 to 55% of the period
 pd            input      power-down, active high, asynchronous
 dout[9:0]     output     conversion result, offset binary (512 at zero input), valid with dvalid
 dvalid        output     high for one clock cycle when dout holds a new result
@@ -61,6 +61,7 @@ input common mode                             vref/2                   V
 differential input              -vref                    +vref         V
 input source impedance, a side                200                      ohm
 clk frequency                                 16                       MHz
+clk high time, of the period    45                       55            %
 ibias                                         5                        uA
 ==============================  ============  =========  ============  ======
 

@@ -979,12 +979,12 @@ pfet_01v8_lvt, 1.1 um              9.8 / 11.3           8.1 / 9.6
 
 The select reaches the driver about 4 ns after the falling edge, so the window is about 24 ns. The off switch
 has its gate at avdd, 0.5 to 0.7 V above its source, so the lvt device adds no measurable leakage. The powerdown
-bench at ff_hot gives 0.0213 uA, as before, and driver_settling falls from 0.0073 to 0.0036 LSB at ss_cold
-(dac_driver bench, each corner).
+bench at ff_hot gives 0.0213 uA, as before, and driver_settling falls from 0.029 LSB with the regular
+switch to 0.0036 LSB at ss_cold, both read 23.875 ns after the port (dac_driver bench).
 
 The lvt switch costs common mode. The adc bench with the routed delay and the 55% clock (``signoff sim
-signoff/guasar.toml adc --corner CORNER --samples 0``, at its own tolerance) gave with the earlier and the present
-driver:
+signoff/guasar.toml adc --corner CORNER --samples 0``), still at ngspice's default reltol of 1e-3, gave with the
+earlier and the present driver:
 
 =======  ============================  ============================  ==================
 Corner   Codes, earlier driver         Codes, present driver         cm_shift (mV)
@@ -999,7 +999,8 @@ switches of one side's high sub-array and joined their bottom plates to vcm. At 
 above its value at the end of sampling, against 2.1 to 2.5 mV with the earlier driver, and it is back within
 0.8 mV by the third evaluation. The larger gate of the lvt switch is the likely cause, which was not traced
 further. The inputs at -0.95 and +0.95 of full scale lie within a tenth of an LSB of a code edge, so their codes
-move with such changes.
+move with such changes, and at this tolerance also with the tolerance itself: at 1e-4 the earlier driver read 24,
+205, 410, 563, 767 and 999 at every corner (tolerance of the whole-macro decks, above).
 
 At reltol = 1e-4 the search at ff_hot found no trip point. The decisions of the fine ramp alternated up to
 0.13 LSB either side of the trip point, and the run printed no figure. At 3e-5 they come in order, and the
@@ -1016,13 +1017,6 @@ In a hand run at ss_cold without mismatch, with the present driver, the second s
 of the first frame was 4 to 6 mV, against 44 mV in the second frame. Equalisation ends 9.7 ns after the falling
 edge, before the top plates have crossed the trip point, so the stages saturate again and recover late. The
 decisions still came 10.8 ns after the clk pin rose (10.2 ns in the second frame).
-
-The lvt vref switch raised the whole macro's common-mode shift. The adc bench, with the routed delay and the clock
-55% high at reltol 1e-4, gave 1.67, 2.51 and 1.61 mV at tt, ss_cold and ff_hot with the regular switch and 2.43,
-3.42 and 2.08 mV with the lvt one, against the 5 mV limit. The rise comes at the second evaluation, after step 2,
-where whole sub-arrays move to vcm. The larger gate of the lvt switch is the likely cause, and it was not traced
-further. A 0.55 um a unit lvt switch also passed the recovery bench without mismatch at ss_cold and would move the
-common mode less, with less settling margin.
 
 Two findings of the recovery work are open. The driver settling bench loads the 64-unit driver with one 8.4 pF
 capacitor, lighter than the extracted group with its bottom-plate parasitics, and a hand run of the regular switch

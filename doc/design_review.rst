@@ -125,7 +125,8 @@ with the extracted capacitor array, unless the run says otherwise.
        comparator. A hand run of the frame showed the second comparator wrong on every +0.5 LSB decision.
      - comparator bench recovery frame (odd decisions at -256 LSB, even ones at +0.5 LSB, DAC settling of 2.5 ns,
        clock high 34.4 ns): comparator_recovery row, 0 wrong decisions at tt, ss_cold and ff_hot and in every
-       mismatch sample. adc bench fifth input at +255.5 LSB: code 767 at every corner.
+       mismatch sample. adc bench fifth input at +255.5 LSB: code 767 at every corner. The frame and its row
+       have since given way to the recovery bench with real drivers (review of the converter's timing, finding 1).
    * - 2
      - The latch was no longer PMOS-input, as the specification's block is.
      - medium
@@ -257,8 +258,12 @@ comparator, and are not covered yet. Figures come from the schematics with the e
      - The latch's decision time at ss_cold had no row. The worst mismatch sample took 14.3 ns against the
        sequencer's 15 ns cmp budget, from clkc on nodes without wire loads.
      - low
-     - DECISION_FIX
-     - DECISION_RUN
+     - Keep the regular-PMOS latch pair, which the offset row at ff_hot needs, and bound its decision time by a
+       row. The second stage runs at 7 uA instead of 8 uA, so that its outputs rest about 0.06 V lower and give the
+       latch more gate drive; a wider latch tail alone left the slowest sample at 16.8 ns.
+     - decision_time row over 30 samples at ss_cold: 12.24 ns in the slowest sample against 20 ns (9.10 ns
+       without mismatch, 3.98 ns at tt, 2.68 ns at ff_hot), comparator bench on the schematic. comparator_offset
+       still holds at every corner (ff_hot: -1.85 to +1.51 mV, mean and 3 sigma).
    * - 7
      - The whole-macro decks ran at ngspice's default reltol of 1e-3, which lets a decision with less than about
        0.3 LSB of margin go either way. A near-Nyquist sine at ff_hot lost 2.6 dB of SINAD to it, the adc bench's
@@ -284,5 +289,10 @@ comparator, and are not covered yet. Figures come from the schematics with the e
      - The decision-time bound was set before the wire loads that must meet it. The constraint took cmp 15 ns
        after clk through the and2 and the output buffer, while 14.3 ns was taken from clkc on bare nodes.
      - medium
-     - DECISION10_FIX
-     - DECISION10_RUN
+     - decision_ns is measured from the sequencer's clk pin (after the top level's clkbuf_1) to its cmp pin
+       (after the comparator's buf_1, loaded by the routed sequencer's input buffer and 30 fF of wire), through the
+       and2 that makes clkc, with the clock 45% high and estimated wire loads on the latch, stage and storage nodes.
+       The row's bound and the constraint's cmp input delay are one figure, 20 ns, which leaves 7.8 ns for the
+       drawn comparator's extraction.
+     - decision_time row; flow: cmp has 7.1 ns of setup slack at ss_n40C_1v60 with its capture at the falling
+       edge of a 45%-high clock.
