@@ -71,7 +71,8 @@ and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/guasar.toml`` of commit e16b1b8, at the three corners of the operating conditions: tt (typical column), ss at
+The figures below come from ``signoff run signoff/guasar.toml`` in the CI run of commit eb0591b, at the three
+corners of the operating conditions: tt (typical column), ss at
 1.7 V and -40 C, and ff at 1.9 V and 85 C. Min and max are the extremes over those corners and, where a row says
 so, over fixed-seed mismatch samples. The source column says what was simulated: the whole macro on transistors
 with the sequencer's RTL co-simulated (schematic with the extracted array), a block's schematic alone, the
@@ -82,30 +83,30 @@ Parameter                                          Min       Typ       Max      
 =================================================  ========  ========  ========  =====  =================================
 resolution                                                   10                  bit
 conversion rate, 16 MHz clock                                1                   MS/s
-code error, six DC inputs within 95% of full       0         1         1         LSB    schematic with extracted array
+code error, six DC inputs within 95% of full       1         1         1         LSB    schematic with extracted array
 scale, untrimmed
-SNDR, tone at 499.76 kHz, -0.2 dBFS, 4096          60.59     61.05     61.37     dB     model, nominal and 3 samples a
+SNDR, tone at 499.76 kHz, -0.2 dBFS, 4096          60.74     61.13     61.43     dB     model, nominal and 3 samples a
 samples                                                                                 corner
-SFDR, same tone                                    79.87     82.71     85.07     dB     model, same runs
-ENOB, same tone                                    9.77      9.85      9.90      bit    model, same runs
+SFDR, same tone                                    80.20     82.25     85.13     dB     model, same runs
+ENOB, same tone                                    9.80      9.86      9.91      bit    model, same runs
 DNL, worst code                                              0.09      0.15      LSB    model, 16384-conversion ramp
-INL, worst code, endpoint line                               0.13      0.16      LSB    model, same runs
-comparator offset, mean and 3 sigma of 30                    0.86      1.71      mV     comparator schematic
+INL, worst code, endpoint line                               0.13      0.14      LSB    model, same runs
+comparator offset, mean and 3 sigma of 30                    0.99      1.85      mV     comparator schematic
 samples
-comparator input-referred noise, estimate          205       267       351       uV     comparator schematic, .noise
+comparator input-referred noise, estimate          186       242       319       uV     comparator schematic, .noise
 from .noise, with the auto-zero sample                                                  estimate
 sampling switch on-resistance, input 0 to vref     32.9      34.6 to   45.2      ohm    switch schematic
                                                              42.6
 input capacitance, one side (array)                31.5      36.0      40.8      pF     extracted array, dac_array
                                                                                         configuration
-top-plate common-mode shift, first nine            1.42      1.42      2.19      mV     schematic with extracted array
+top-plate common-mode shift, first nine            2.10      2.47      3.73      mV     schematic with extracted array
 decisions
-wake-up, pd release to first valid code            1.4376    1.4377    1.4379    us     schematic with extracted array
-avdd current at 1 MS/s                             76.1      80.6      84.5      uA     schematic with extracted array
-vref current at 1 MS/s                             20.0      21.2      22.6      uA     schematic with extracted array
+wake-up, pd release to first valid code            1.3792    1.4414    1.4414    us     schematic with extracted array
+avdd current at 1 MS/s                             75.7      80.2      84.1      uA     schematic with extracted array
+vref current at 1 MS/s                             20.2      21.3      22.7      uA     schematic with extracted array
 sequencer current at 1 MS/s (dvdd)                           34.5                uA     routed sequencer, tt Liberty
-total supply and reference current at 1 MS/s                 136.3               uA     sum of the two above
-avdd plus vref current in power-down               0.0026    0.0054    0.021     uA     schematic with extracted array
+total supply and reference current at 1 MS/s                 136.0               uA     sum of the two above
+avdd plus vref current in power-down               0.0020    0.0051    0.021     uA     schematic with extracted array
 sequencer leakage in power-down, ff at 100 C                           3.44      uW     routed sequencer, Liberty
 and 1.95 V
 vcm buffer phase margin                            70.9      79.8      87.8      deg    vcm buffer schematic
@@ -161,9 +162,9 @@ is dropped and gives no dvalid. pd may be released at any phase of clk.
 Figures of merit
 ----------------
 
-The Walden figure of merit is power / (2^ENOB x f_s). At tt the macro takes 145.1 uW from avdd, 25.4 uW from
-vref and 62.1 uW for the sequencer from dvdd, 232.6 uW in all, and reaches 9.85 bits at 1 MS/s (model), which gives
-252 fJ a conversion step. The table sets these figures beside those of "A 10 bit 1 MS/s SAR ADC with one LSB
+The Walden figure of merit is power / (2^ENOB x f_s). At tt the macro takes 144.4 uW from avdd, 25.5 uW from
+vref and 62.1 uW for the sequencer from dvdd, 232.0 uW in all, and reaches 9.86 bits at 1 MS/s (model), which gives
+249 fJ a conversion step. The table sets these figures beside those of "A 10 bit 1 MS/s SAR ADC with one LSB
 common-mode shift energy-efficient switching scheme for image sensor" (section 3, Table 2), whose figures are
 simulated in a 180 nm process at 1.5 V.
 
@@ -173,15 +174,15 @@ Figure               guasar (tt)         published design
 process              SKY130, 130 nm      180 nm
 supply               1.8 V               1.5 V
 sampling rate        1 MS/s              1 MS/s
-SNDR                 61.05 dB            60.06 dB
-ENOB                 9.85                9.69
+SNDR                 61.13 dB            60.06 dB
+ENOB                 9.86                9.69
 DNL                  -0.04 / +0.09 LSB   -0.30 / +0.33 LSB
 INL                  -0.13 / +0.10 LSB   -0.20 / +0.36 LSB
-power                232.6 uW            10.45 uW
-FoM                  252 fJ/step         12.65 fJ/step
+power                232.0 uW            10.45 uW
+FoM                  249 fJ/step         12.65 fJ/step
 ===================  ==================  ====================
 
-The comparator's two auto-zeroed preamplifier stages draw 19 uA of the 80.6 uA on avdd (comparator bench at tt),
+The comparator's two auto-zeroed preamplifier stages draw about 18 uA of the 80.2 uA on avdd (comparator bench at tt),
 and the sequencer runs from a 16 MHz clock with 64 driver controls. The rest of the avdd current has not been broken
 down by block. The published design has a dynamic comparator without a preamplifier and no on-chip vcm buffer.
 
@@ -201,13 +202,13 @@ Other source resistances have not been simulated.
 
 Reference decoupling. vref draws 21 uA on average at 1 MS/s, but in pulses of several mA within a few ns of each
 falling clock edge, when the drivers move the bottom plates. The benches feed vref through 10 ohm with no further
-decoupling, and the driver settling row is met with it (0.0073 LSB after 26 ns at ss_cold). A reference with a
+decoupling, and the driver settling row is met with it (0.0036 LSB at ss_cold, 23.875 ns after the port). A reference with a
 higher impedance at 100 MHz must be decoupled close to the pin. The largest step draws about 5.4 pC, so a local
 capacitor of 10 nF or more keeps the droop below a quarter LSB even without help from the source. This value is a
 hand calculation and has not been simulated.
 
 Input range. The differential full scale is plus and minus vref around a common mode of vref/2, so each input
-swings from 0.3 V to 0.9 V at vref = 1.2 V. Codes 0 and 1023 are reached beyond full scale, and the output
+swings from 0 V to vref (1.2 V). Codes 0 and 1023 are reached beyond full scale, and the output
 saturates there.
 
 Plots
@@ -216,7 +217,8 @@ Plots
 .. image:: model_spectrum.png
 
 Spectrum of the real-number model at tt, 16384 samples of a -0.2 dBFS tone in bin 8191 (499.94 kHz), with the
-parameters that the model bench's block runs gave at tt in the same signoff run (doc/model_parameters_tt.txt).
+parameters that the model bench's block runs gave at tt in the signoff run of commit e16b1b8, before the lvt vref
+switch and the comparator's second-stage change (doc/model_parameters_tt.txt).
 It was made by ``make model-spectrum MODEL_PARAMETERS=doc/model_parameters_tt.txt`` and is described in the model
 spectrum page. The step in the noise floor near 308 kHz is the quantisation error of a tone this close to Nyquist.
 
@@ -228,13 +230,13 @@ DNL and INL of the model at tt from a 131072-conversion ramp with the model's no
 
 .. image:: conversion.png
 
-The third conversion of the adc bench at tt (input -0.2 of full scale, code 410) in the same signoff run, on the
+The third conversion of the adc bench at tt (input -0.2 of full scale, code 410) in the run of commit e16b1b8, on the
 schematics with the extracted array: the top plates, the sampling and comparator clocks, and the bottom plates of
 the 64-unit capacitors. Made by scripts/plot_conversion.py from the record that the bench writes.
 
 .. image:: wakeup.png
 
-Wake-up in the same adc bench run: pd, dvalid with the first two codes, the avdd and vref currents averaged over
+Wake-up in the same adc bench run of commit e16b1b8: pd, dvalid with the first two codes, the avdd and vref currents averaged over
 one clock cycle, and the top plates. The first code is valid 1.438 us after pd is released. Made by
 scripts/plot_wakeup.py from the same record.
 

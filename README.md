@@ -22,33 +22,39 @@ step through vcm, so the comparator's input common mode holds until the last dec
 
 ## Results
 
-The figures below come from `signoff run signoff/guasar.toml` of commit e16b1b8, in which every row was met, and
-from `signoff run signoff/dac_array.toml` for the drawn array. The CI run of commit e3a3a4d described below gave
-the same figures and ended in SIGNOFF PASS for both configurations.
+The figures below come from the CI run of commit eb0591b on a clean clone (`signoff run signoff/guasar.toml` and
+`signoff run signoff/dac_array.toml`), which ended in SIGNOFF PASS for both configurations.
 
 The whole macro runs in ngspice with the sequencer's RTL co-simulated (d_cosim, Verilator), the drawn
 capacitor array extracted (capacitance only) and the other blocks as schematics with estimated wire loads; those
-rows are marked "extracted DAC". The rows marked "model" come from the real-number model (doc/model.rst), whose
-parameters the model bench takes from block runs at the same corner and mismatch sample. The sequencer's rows come
-from its routed layout and the logic bench from RTL. The unmarked rows (comparator, vcm_loop, dac_driver) come from
-a block's schematic alone, and the drawn array's rows from its extracted layout. The datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners.
+rows are marked "extracted DAC". Every sequencer output switches 3.815 ns after the sequencer's clk pin, the
+slowest clock-to-output delay of the routed sequencer at ss_n40C_1v60, at every corner. The adc and agreement decks
+run the clock 55% high, the duty limit that leaves the DAC the least time, and every whole-macro deck runs at
+reltol 1e-4 (doc/design_notes.rst, tolerance of the whole-macro decks). The rows marked "model" come from the
+real-number model (doc/model.rst), whose parameters the model bench takes from block runs at the same corner and
+mismatch sample. The sequencer's rows come from its routed layout and the logic bench from RTL. The recovery rows
+come from the comparator, four real drivers and the extracted arrays, and the other unmarked rows (comparator,
+vcm_loop, dac_driver) from a block's schematic alone, and the drawn array's rows from its extracted layout. The
+datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| code_error_tt, code_error (extracted DAC) | at most 2 LSB | 1 | 0 | 1 | adc |
-| wake_time (extracted DAC) | at most 2 us | 1.4377 | 1.4379 | 1.4376 | adc |
-| wake_time_stretch (stretch, extracted DAC) | at most 1.5 us | 1.4377 | 1.4379 | 1.4376 | adc |
-| average_current (extracted DAC plus the routed sequencer's 34.5 uA) | at most 200 uA | 136.3 | | | adc |
-| cm_shift (extracted DAC) | at most 5 mV | 1.42 | 2.19 | 1.55 | adc |
-| switch_stress (the project's own row, extracted DAC) | at most 1.95 V | 1.826 | 1.820 | 1.913 | adc |
-| powerdown_current (extracted DAC) | at most 2 uA | 0.0054 | 0.0026 | 0.021 | powerdown |
-| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | 0.86 | 0.58 | 1.71 | comparator |
-| comparator_recovery (the project's own row), wrong decisions | 0 | 0 | 0 | 0 | comparator |
+| code_error_tt, code_error (extracted DAC) | at most 2 LSB | 1 | 1 | 1 | adc |
+| wake_time (extracted DAC) | at most 2 us | 1.4414 | 1.3792 | 1.4412 | adc |
+| wake_time_stretch (stretch, extracted DAC) | at most 1.5 us | 1.4414 | 1.3792 | 1.4412 | adc |
+| average_current (extracted DAC plus the routed sequencer's 34.5 uA) | at most 200 uA | 136.0 | | | adc |
+| cm_shift (extracted DAC) | at most 5 mV | 2.47 | 3.73 | 2.10 | adc |
+| switch_stress (the project's own row, extracted DAC) | at most 1.95 V | 1.821 | 1.834 | 1.913 | adc |
+| powerdown_current (extracted DAC) | at most 2 uA | 0.0051 | 0.0020 | 0.021 | powerdown |
+| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | -0.99 to 0.81 | -0.66 to 0.54 | -1.85 to 1.51 | comparator |
+| decision_time (the project's own row), slowest of 30 samples, clk pin to cmp pin | at most 20 ns | | 12.24 | | comparator |
+| recovery (the project's own row), wrong decisions after -255.5 and -127.5 LSB (extracted DAC) | 0 | 0 | 0 | 0 | recovery |
+| recovery_mismatch (the project's own row), wrong decisions over 10 samples (extracted DAC) | 0 | | 0 | | recovery |
 | vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
-| vcm_error_mismatch (the project's own row), 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
-| driver_settling (the project's own row) | at most 0.15 LSB | 0.0001 | 0.0073 | 0.0001 | dac_driver |
-| sndr (model), worst of the nominal run and 3 mismatch samples | at least 56 dB | 61.05 | 61.33 | 60.59 | model |
-| sndr_stretch (stretch, model) | at least 59 dB | 61.05 | 61.35 | 60.59 | model |
+| vcm_error_mismatch (the project's own row), mean and 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
+| driver_settling (the project's own row), 23.875 ns after the port | at most 0.15 LSB | 0.0001 | 0.0036 | 0.0001 | dac_driver |
+| sndr (model), worst of 3 mismatch samples | at least 56 dB | 61.15 | 61.41 | 60.80 | model |
+| sndr_stretch (stretch, model), nominal run | at least 59 dB | 61.13 | 61.42 | 60.74 | model |
 | model_agreement, six DC codes, model against extracted DAC | at most 1 LSB | 1 | 1 | 1 | agreement |
 | logic_bench, failures of 156 conversions and the reset test | 0 | 0 | | | logic_bench |
 | flow_slack (routed, worst of setup and hold at ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | at least 0 ns | 0.156 | | | flow |
@@ -57,30 +63,43 @@ a block's schematic alone, and the drawn array's rows from its extracted layout.
 | top_parasitic (drawn array, extracted) | at most 30 fF | 23.9 | 23.9 | 23.9 | dac_parasitic |
 | dac_dnl (drawn array, extracted), 3 sigma of 30 samples | at most 0.5 LSB | 0.108 | | | dac_mismatch |
 
+The six codes are 24, 205, 410, 563, 767 and 999 at every corner, in the adc bench and in the agreement bench's
+transistor deck alike, against ideal codes of 25, 205, 410, 563, 767 and 998. The inputs at -0.95 and +0.95 of full
+scale lie within a tenth of an LSB of a code edge, because the top-plate parasitic raises the gain by about 0.13%.
+At ss_cold the first code comes one cycle earlier than at the other corners: the bench releases pd 0.5 ns after
+the clock source's edge, which at ss_cold is before that edge has passed the clock buffer and its wire load to the
+sequencer's clk pin, so the synchroniser takes the release one cycle sooner.
+
 The drawn array passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/dac_array.toml`. The
-planted faults are a power-down buffer made an inverter (caught by powerdown_current), the drivers' vref switch at a
-tenth of its width (caught by sndr, 12.9 dB at tt and ss_cold and 50.9 to 52.1 dB at ff_hot), dvalid raised only
-for a new code (caught by logic_bench), and a unit of the drawn array on the wrong group (caught by LVS in the
+planted faults are a power-down buffer made an inverter (caught by powerdown_current, 74.8 to 82.5 uA), the drivers'
+vref switch at a tenth of its width (caught by sndr, 36.96 dB at ss_cold; the faulted model stays above 56 dB at tt
+and ff_hot, where the lvt switch is fast enough even at a tenth of its width), dvalid raised only for a new code
+(caught by logic_bench, 135 failures), and a unit of the drawn array on the wrong group (caught by LVS in the
 dac_array configuration).
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| SFDR (dB), model, worst of the nominal run and 3 samples | 82.30 | 82.86 | 79.87 | model |
-| ENOB (bits), model, same runs | 9.85 | 9.90 | 9.77 | model |
-| worst DNL / INL (LSB), model, 16384-conversion ramp without noise | 0.09 / 0.13 | 0.09 / 0.12 | 0.15 / 0.16 | model |
-| comparator noise with the auto-zero sample (uV rms), an estimate from .noise | 267 | 205 | 351 | model |
-| average current from avdd / vref (uA), extracted DAC | 80.6 / 21.2 | 76.1 / 22.6 | 84.5 / 20.0 | adc |
-| top-plate difference moving during an evaluation (LSB), extracted DAC | 0.030 | 0.020 | 0.035 | adc |
-| comparator decision time for 0.5 LSB (ns) | 3.28 | 9.88 | 2.06 | comparator |
-| comparator input capacitance (fF) | 19.7 | 19.2 | 20.7 | comparator |
-| comparator current (uA) | 19.2 | 18.5 | 19.8 | comparator |
-| sampling switch on-resistance over the input range (ohm) | 34.6 to 42.6 | 32.9 to 43.2 | 37.8 to 45.2 | model |
+| SFDR (dB), model, worst of the nominal run and 3 samples | 82.25 | 83.08 | 80.20 | model |
+| ENOB (bits), model, same runs | 9.86 | 9.91 | 9.80 | model |
+| worst DNL / INL (LSB), model, 16384-conversion ramp without noise, nominal run | 0.09 / 0.13 | 0.09 / 0.12 | 0.09 / 0.14 | model |
+| comparator noise with the auto-zero sample (uV rms), an estimate from .noise | 242 | 186 | 319 | model |
+| average current from avdd / vref (uA), extracted DAC | 80.2 / 21.3 | 75.7 / 22.7 | 84.1 / 20.2 | adc |
+| top-plate difference moving during an evaluation (LSB), extracted DAC | 0.058 | 0.039 | 0.059 | adc |
+| comparator decision time for 0.5 LSB, clk pin to cmp pin, over 30 samples (ns) | 3.76 to 4.44 | 7.94 to 12.24 | 2.56 to 2.87 | comparator |
+| comparator input capacitance over 30 samples (fF) | 18.3 to 20.0 | 17.5 to 18.4 | 20.0 to 21.6 | comparator |
+| comparator current over 30 samples (uA) | 17.2 to 19.3 | 16.4 to 18.9 | 18.0 to 20.0 | comparator |
+| recovery bench trip point (mV) | 0.046 | 0.047 | -0.048 | recovery |
+| sampling switch on-resistance, highest over the input range (ohm) | 42.6 | 43.2 | 45.2 | model |
 | array capacitance, one side (pF), extracted | 36.0 | 40.8 | 31.5 | dac_parasitic |
 
 The sequencer's current, 34.5 uA at 1.8 V, is its routed power with the tt Liberty and the activity of a gate-level
-burst of 64 conversions at 1 MS/s (`make flow`, build/flow/sequencer_power.txt). The flow takes about 2 minutes on
+burst of 64 conversions at 1 MS/s (`make flow`, build/flow/sequencer_power.txt). Its timing is checked with the
+clock 55% high, with the 45% case on the paths from a rising to a falling edge, so cmp has 20 ns from the clk pin,
+the bound of the decision_time row, and the drivers' controls have 4.25 ns from the falling edge. The slowest
+output switches 3.815 ns after the clk pin at ss_n40C_1v60 and 1.169 ns at ff_n40C_1v95, and `make flow` writes the
+slow figure into build/flow/sequencer_delay.spice for the whole-macro decks. The flow takes about 2 minutes on
 2 threads.
 
 ![drawn capacitor array](doc/dac_layout.png)
@@ -90,21 +109,36 @@ The drawn array of one side: 256 units of 8 x 8 um in a common-centroid placemen
 
 ![one conversion](doc/conversion.png)
 
-The plot shows the third conversion of the adc bench at tt in the run above (input -0.2 of full scale, code 410),
-on the schematics with the extracted array: the top plates, the sampling and comparator clocks, and the bottom
+The plot shows the third conversion of the adc bench at tt in the signoff run of commit e16b1b8, before the
+routed delay and the 55% clock (input -0.2 of full scale, code 410), on the schematics with the extracted array: the top plates, the sampling and comparator clocks, and the bottom
 plates of the 64-unit capacitors in the high and low halves of each side. The bottom plates that do not switch are
 kicked by the top plates' step for a few ns while their drivers restore them. It was made by
 scripts/plot_conversion.py from the record that the bench writes.
 
-The whole of .ci/run, from a clean clone of commit e3a3a4d with an empty HOME on 8 cores and nothing else running,
-took 28 minutes 23 seconds of wall time and exited 0. `signoff run signoff/guasar.toml` spent 1088 s on the
-benches and 500 s on the three planted faults, and `signoff run signoff/dac_array.toml` about 15 s. The run before
-it, of commit 48232e7, took 24 minutes 56 seconds (938 s and 452 s) with the same figures. In both, signoff started
-the agreement bench's three whole-macro transients about 9.5 minutes in, after the comparator's mismatch samples,
-and they set the end of the bench stage. Each whole-macro transient takes about 7 minutes of one core with KLU. By
-the CPU time of its runs, .ci/run would take about an hour on a machine of 2 cores.
+The whole of .ci/run, from a clean clone of commit eb0591b with an empty HOME on 8 cores and nothing else running,
+took 38 minutes 7 seconds of wall time and exited 0. The build and the tests took about 1 minute 45 seconds and
+`signoff run signoff/dac_array.toml` about 15 s. `signoff run signoff/guasar.toml` spent 1736 s on the benches and
+448 s on the three planted faults. signoff starts the benches in the order of the rows that need them, so the
+bench stage went as follows (seconds from its start, and the sum of the runs' times):
 
-signoff/pending lists what is open, with the best figure of every unmet row. It is empty in this release. Runs at the crossings of the supply,
+| Bench | Runs | From | To | Sum of the runs (s) |
+|---|---|---|---|---|
+| adc | 3 | 0 | 965 | 2729 |
+| powerdown | 3 | 0 | 97 | 267 |
+| flow | 3 | 0 | 187 | 292 |
+| comparator | 90 mismatch samples | 86 | 711 | 2909 |
+| vcm_loop | 93 | 680 | 916 | 64 |
+| model | 12 | 682 | 933 | 980 |
+| agreement | 3 | 860 | 1736 | 2552 |
+| recovery | 13 | 917 | 1077 | 634 |
+| dac_driver, logic_bench | 4 | 878 | 918 | 4 |
+
+The agreement bench's three whole-macro transients start only after the comparator's mismatch samples and set the
+end of the bench stage; at reltol 1e-4 each takes about 14 minutes of one core. By the CPU time of its runs,
+.ci/run would take about 100 minutes on a machine of 2 cores.
+
+signoff/pending lists what is open, with the best figure of every unmet row. Every row is met, and the list holds
+one item, a fault of the plan's timing table, which the project follows the sequencer in. Runs at the crossings of the supply,
 temperature and passive ranges are recorded in doc/crossings.rst, the design review in doc/design_review.rst and
 each failure met in doc/design_notes.rst.
 
