@@ -888,6 +888,15 @@ the fifth at every corner, so model_agreement stays at 1 LSB.
 powerdown bench: idd_ua is 0.00508 / 0.00512 at tt, 0.00205 / 0.00198 at ss_cold and 0.02139 / 0.02135 at ff_hot.
 The largest change is 0.07 nA, against the 2 uA limit, and each run takes about a minute.
 
+The adc and agreement decks were run again at 3.3e-5 on the final circuit, with the lvt vref switch, the
+comparator's wire loads and 7 uA second stage and the top level's wire loads (commit eb0591b), and compared with the
+CI run of the same commit at 1e-4. The six codes are again 24, 205, 410, 563, 767 and 999 at every corner in both
+decks and at both tolerances. cm_shift_mv is 2.468 / 2.471 at tt, 3.735 / 3.736 at ss_cold and 2.105 / 2.104 at
+ff_hot, wake_us is the same to 0.1 ns, and switch_stress_v moves by 1.2 mV at most. At 3.3e-5 the adc deck took
+1066, 1078 and 993 s and the agreement deck 1013, 1080 and 966 s of CPU at tt, ss_cold and ff_hot. The recovery
+bench, run at 1e-5 on the same circuit, gave no wrong decision at any corner and the same residues as at 3e-5 to
+0.001 LSB, with the trip point at ff_hot one search step (0.04 LSB) away.
+
 Recovery with real drivers
 --------------------------
 

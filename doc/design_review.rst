@@ -273,8 +273,9 @@ comparator, and are not covered yet. Figures come from the schematics with the e
        bench at 3e-5. Each was run at a tolerance three times tighter at tt, ss_cold and ff_hot with the same
        figures (design notes, tolerance of the whole-macro decks, and recovery with real drivers).
      - Convergence runs of the adc, agreement and powerdown benches at 1e-4 and 3.3e-5, and of the recovery bench
-       at 3e-5 and 1e-5, at the three corners: the same six codes (24, 205, 410, 563, 767, 999) at both
-       tolerances, and the agreement deck reads the adc bench's codes at every corner.
+       at 3e-5 and 1e-5, at the three corners, before and after the final circuit changes: the same six codes
+       (24, 205, 410, 563, 767, 999) at both tolerances, and the agreement deck reads the adc bench's codes at
+       every corner.
    * - 8
      - Every timing budget assumed a 50% clock where the plan allows 45 to 55%. At 55% high the DAC has 28.1 ns
        from the falling edge, and the ss_cold move to vref that was 0.086% short at 31.25 ns is about 0.25% short.
