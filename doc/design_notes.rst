@@ -850,7 +850,8 @@ output budget did not change, and cmp has 7.1 ns of setup slack at the slow corn
 The driver settling bench now reads the top plate 23.875 ns after the 64-unit driver's select changes at the
 sequencer's port, at the next rising edge with the clock 55% high and the output budget spent. The driver_settling
 row gives 0.029 LSB at ss_cold there, against 0.0073 LSB at 27 ns (dac_driver bench, schematic). The adc and
-agreement decks run with the clock 55% high.
+agreement decks run with the clock 55% high. With the lvt vref switch the row reads 0.000085, 0.0036 and 0.00013 LSB
+at tt, ss_cold and ff_hot at the bench's reltol of 1e-4, and 0.000085, 0.0035 and 0.00013 LSB at 3.3e-5.
 
 Tolerance of the whole-macro decks
 ----------------------------------
