@@ -123,7 +123,7 @@ xbcmpn outn 0 0 avdd avdd cmpd_unused sky130_fd_sc_hd__buf_1
 * The last search step is 0.04 LSB. At reltol = 1e-4 its decisions at ff_hot alternated up to
 * 0.13 LSB either side of the trip point. At 3e-5 they come in order.
 .option reltol=3e-5
-* no klu: the default solver takes three quarters of its time on this deck
+* no klu: it took a third longer than the default solver on this deck (71 s against 53 s at tt)
 .options noinit
 
 .control
