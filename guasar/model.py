@@ -15,13 +15,19 @@ INCLUDE = "model_parameters.svh"
 PROGRAM = "guasar_model.vvp"
 
 GROUPS = [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for index in range(1, 9)]
+HELD_ERRORS = [f"switch_held_error_{k}" for k in range(9)]
 NAMES = ["vdd", "vref", "temp_c", *GROUPS, "cap_p_top", "cap_n_top",
-         *(f"switch_vin_{k}" for k in range(9)), *(f"switch_ron_{k}" for k in range(9)),
-         "comparator_offset_v", "comparator_noise_v",
+         *(f"switch_vin_{k}" for k in range(9)), *(f"switch_ron_{k}" for k in range(9)), *HELD_ERRORS,
+         "switch_aperture_s", "comparator_offset_v", "comparator_noise_v",
+         "preamp_gain", "preamp_tau_s", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
          "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "driver_delay_s",
-         "vcm_v", "vcm_tau_s", "source_ohm"]
+         "sequencer_delay_s", "vcm_v", "source_ohm"]
 POSITIVE = {"vdd", "vref", *GROUPS, "cap_p_top", "cap_n_top", *(f"switch_ron_{k}" for k in range(9)),
-            "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "vcm_v", "vcm_tau_s", "source_ohm"}
+            "preamp_gain", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
+            "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "vcm_v", "source_ohm"}
+NOT_NEGATIVE = {"comparator_noise_v", "driver_delay_s", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s"}
+# a held error this large is a broken switch run, not a switch
+HELD_ERROR_LIMIT_V = 0.05
 
 # The SystemVerilog name says that the comparator's noise is an estimate from .noise.
 SV_NAMES = {"comparator_noise_v": "COMPARATOR_NOISE_ESTIMATE_V"}
@@ -78,9 +84,15 @@ def check_parameters(parameters, where="parameters"):
             raise ModelError(f"{where}: {name} = {value!r} is not a finite number")
         if name in POSITIVE and value <= 0:
             raise ModelError(f"{where}: {name} = {value} must be positive")
-    for name in ("comparator_noise_v", "driver_delay_s"):
+    for name in sorted(NOT_NEGATIVE):
         if parameters[name] < 0:
             raise ModelError(f"{where}: {name} = {parameters[name]} is negative")
+    for name in HELD_ERRORS:
+        if abs(parameters[name]) > HELD_ERROR_LIMIT_V:
+            raise ModelError(f"{where}: {name} = {parameters[name]} V is out of range")
+    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s"):
+        if parameters[name] >= CONVERSION_S / 32:
+            raise ModelError(f"{where}: {name} = {parameters[name]} s is longer than half a clock period")
     vin = [parameters[f"switch_vin_{k}"] for k in range(9)]
     if any(b <= a for a, b in zip(vin, vin[1:])):
         raise ModelError(f"{where}: switch_vin_0..8 do not ascend")
@@ -153,6 +165,21 @@ def run_sine(parameters, samples, cycles, amplitude_v, folder, seed):
     return path
 
 
+def run_tone(parameters, samples, amplitude_v, frequency_hz, phase_rad, folder, *, release_s, clock_rise_s,
+             clock_high_s, seed=1, noise=False):
+    """The record of a differential sine amplitude_v sin(2 pi frequency_hz t + phase_rad) on a deck's own time axis,
+    for the first samples conversions after the pd release at release_s, with the model's clock (the sequencer's clk
+    pin) rising at clock_rise_s and every period after it, high for clock_high_s."""
+    path = Path(folder) / f"tone_{samples}.txt"
+    arguments = ["+kind=tone", f"+samples={samples}", f"+amplitude_v={amplitude_v!r}",
+                 f"+frequency_hz={frequency_hz!r}", f"+phase_rad={phase_rad!r}", f"+seed={seed}",
+                 f"+release_ns={release_s * 1e9!r}", f"+clock_rise_ns={clock_rise_s * 1e9!r}",
+                 f"+clock_high_ns={clock_high_s * 1e9!r}"]
+    if not noise:
+        arguments.append("+quiet_model")
+    return simulate(parameters, folder, arguments, path, "tone")
+
+
 def run_ramp(parameters, samples, folder, seed, noise=True):
     """A slow differential ramp from 2% beyond negative full scale to 2% beyond positive full scale."""
     span = RAMP_OVERDRIVE * parameters["vref"]
@@ -191,6 +218,7 @@ def main(argv=None):
     amplitude = parameters["vref"] * 10 ** (AMPLITUDE_DBFS / 20)
     sine = record.read(run_sine(parameters, arguments.samples, cycles, amplitude, arguments.folder,
                                 arguments.seed), "sine")
+    spectrum.check_unclipped(sine.codes)
     tone = spectrum.analyse(sine.codes, sine.header["cycles"])
     print(f"amplitude_dbfs = {AMPLITUDE_DBFS}")
     print(f"tone_bin = {cycles}")

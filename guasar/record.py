@@ -9,11 +9,12 @@ import numpy as np
 TITLE = "# guasar model record"
 END = "# end"
 BITS = 10
-COLUMNS = ["index", "code", *(f"dout{bit}" for bit in range(BITS - 1, -1, -1)), "input_v"]
+COLUMNS = ["index", "code", *(f"dout{bit}" for bit in range(BITS - 1, -1, -1)), "input_v", "hold_ns"]
 KEYS = {
     "sine": ["kind", "samples", "cycles", "amplitude_v", "seed", "noise"],
     "ramp": ["kind", "samples", "start_v", "stop_v", "seed", "noise"],
     "dc": ["kind", "samples", "seed", "noise"],
+    "tone": ["kind", "samples", "amplitude_v", "frequency_hz", "phase_rad", "seed", "noise"],
 }
 INTEGER_KEYS = {"samples", "cycles", "seed", "noise"}
 
@@ -28,17 +29,21 @@ class Record:
     header: dict
     codes: np.ndarray
     inputs: np.ndarray = field(repr=False)
+    holds_ns: np.ndarray = field(repr=False)
 
 
-def write(path, kind, codes, inputs, **header):
-    """A record in the model bench's own format, for tests and for records made outside the simulator."""
+def write(path, kind, codes, inputs, holds_ns=None, **header):
+    """A record in the model bench's own format, for tests and for records made outside the simulator. Without
+    hold times the conversions are put 1 us apart."""
     header = {"kind": kind, "samples": len(codes), **header}
+    if holds_ns is None:
+        holds_ns = [1000.0 * index for index in range(len(codes))]
     if kind not in KEYS or list(header) != KEYS[kind]:
         raise RecordError(f"a {kind} record has the header {KEYS.get(kind)}, not {list(header)}")
     lines = [TITLE, *(f"# {key} = {value}" for key, value in header.items()), " ".join(COLUMNS)]
-    for index, (code, value) in enumerate(zip(codes, inputs, strict=True)):
+    for index, (code, value, hold) in enumerate(zip(codes, inputs, holds_ns, strict=True)):
         bits = " ".join(str((int(code) >> bit) & 1) for bit in range(BITS - 1, -1, -1))
-        lines.append(f"{index} {int(code)} {bits} {value:.9e}")
+        lines.append(f"{index} {int(code)} {bits} {value:.9e} {hold:.4f}")
     lines.append(END)
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -101,6 +106,7 @@ def read(path, kind=None):
         raise RecordError(f"{path}: {len(body) - 1} conversions, the header declares {samples}")
     codes = np.empty(samples, dtype=int)
     inputs = np.empty(samples)
+    holds = np.empty(samples)
     weights = [1 << bit for bit in range(BITS - 1, -1, -1)]
     for index, line in enumerate(body[:-1]):
         where = f"{path}:{row + index + 1}"
@@ -108,8 +114,8 @@ def read(path, kind=None):
         if len(fields) != len(COLUMNS):
             raise RecordError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
         try:
-            number, code, *bits = (int(text) for text in fields[:-1])
-            value = float(fields[-1])
+            number, code, *bits = (int(text) for text in fields[:-2])
+            value, hold = float(fields[-2]), float(fields[-1])
         except ValueError:
             raise RecordError(f"{where}: unparsable line") from None
         if number != index:
@@ -118,8 +124,11 @@ def read(path, kind=None):
             raise RecordError(f"{where}: a bit is not 0 or 1")
         if code != sum(weight * bit for weight, bit in zip(weights, bits)):
             raise RecordError(f"{where}: code {code} does not match its bits dout9..dout0")
-        if not math.isfinite(value):
-            raise RecordError(f"{where}: input is not finite")
+        if not math.isfinite(value) or not math.isfinite(hold):
+            raise RecordError(f"{where}: input or hold time is not finite")
+        if index and hold <= holds[index - 1]:
+            raise RecordError(f"{where}: hold at {hold} ns is not after the one before")
         codes[index] = code
         inputs[index] = value
-    return Record(found, header, codes, inputs)
+        holds[index] = hold
+    return Record(found, header, codes, inputs, holds)

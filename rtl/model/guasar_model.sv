@@ -11,20 +11,44 @@ module guasar_model (
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real STEP_NS = 1.0;
-  localparam real DECISION_NS = 2.0;
   localparam real SETTLED_TAUS = 30.0;
+  localparam real DELAY_NS = SEQUENCER_DELAY_S * 1e9;
+  localparam real APERTURE_NS = SWITCH_APERTURE_S * 1e9;
+  localparam real DECISION_NS = COMPARATOR_DECISION_S * 1e9;
+  localparam real EQ_END_NS = COMPARATOR_EQ_END_S * 1e9;
+  localparam real TAU_NS = PREAMP_TAU_S * 1e9;
   localparam int  P = 0;
   localparam int  N = 1;
 
   // sequencer
   logic       cmp = 1'b0;
-  logic       smp, az, iso, cmpen;
-  logic [8:1] r_p_h, g_p_h, r_p_l, g_p_l, r_n_h, g_n_h, r_n_l, g_n_l;
+  logic       smp_port, az_port, iso_port, cmpen_port, dvalid_port;
+  logic [9:0] dout_port;
+  logic [8:1] r_p_h_port, g_p_h_port, r_p_l_port, g_p_l_port, r_n_h_port, g_n_h_port, r_n_l_port, g_n_l_port;
 
   sequencer core (
-      .clk, .pd, .cmp, .smp, .az, .iso, .cmpen, .dvalid, .dout,
-      .r_p_h, .g_p_h, .r_p_l, .g_p_l, .r_n_h, .g_n_h, .r_n_l, .g_n_l
+      .clk, .pd, .cmp, .smp(smp_port), .az(az_port), .iso(iso_port), .cmpen(cmpen_port), .dvalid(dvalid_port),
+      .dout(dout_port), .r_p_h(r_p_h_port), .g_p_h(g_p_h_port), .r_p_l(r_p_l_port), .g_p_l(g_p_l_port),
+      .r_n_h(r_n_h_port), .g_n_h(g_n_h_port), .r_n_l(r_n_l_port), .g_n_l(g_n_l_port)
   );
+
+  // every output of the routed sequencer switches one clock-to-output delay after its clk pin
+  logic       smp, az, iso, cmpen;
+  logic [8:1] r_p_h, g_p_h, r_p_l, g_p_l, r_n_h, g_n_h, r_n_l, g_n_l;
+  assign #(DELAY_NS) smp = smp_port;
+  assign #(DELAY_NS) az = az_port;
+  assign #(DELAY_NS) iso = iso_port;
+  assign #(DELAY_NS) cmpen = cmpen_port;
+  assign #(DELAY_NS) dvalid = dvalid_port;
+  assign #(DELAY_NS) dout = dout_port;
+  assign #(DELAY_NS) r_p_h = r_p_h_port;
+  assign #(DELAY_NS) g_p_h = g_p_h_port;
+  assign #(DELAY_NS) r_p_l = r_p_l_port;
+  assign #(DELAY_NS) g_p_l = g_p_l_port;
+  assign #(DELAY_NS) r_n_h = r_n_h_port;
+  assign #(DELAY_NS) g_n_h = g_n_h_port;
+  assign #(DELAY_NS) r_n_l = r_n_l_port;
+  assign #(DELAY_NS) g_n_l = g_n_l_port;
 
   // Groups are numbered side * 16 + half * 8 + (i - 1) for group i of the
   // high (half 0) or low (half 1) array.
@@ -32,6 +56,7 @@ module guasar_model (
   real total [0:1];
   real switch_vin [0:8];
   real switch_ron [0:8];
+  real held_error [0:8];
 
   // tracking time constant and step decay of each side against the switch
   // input voltage, on a grid of 0.6 mV, so that a step needs no search
@@ -68,6 +93,7 @@ module guasar_model (
   real charge [0:1];
   real node_p, node_n;
   real held_input = 0.0;
+  real held_ns = 0.0;
 
   // A slow input needs no fine tracking step: the RC is solved exactly for a linear source.
   real step_ns = STEP_NS;
@@ -97,6 +123,9 @@ module guasar_model (
     switch_ron[0] = SWITCH_RON_0; switch_ron[1] = SWITCH_RON_1; switch_ron[2] = SWITCH_RON_2;
     switch_ron[3] = SWITCH_RON_3; switch_ron[4] = SWITCH_RON_4; switch_ron[5] = SWITCH_RON_5;
     switch_ron[6] = SWITCH_RON_6; switch_ron[7] = SWITCH_RON_7; switch_ron[8] = SWITCH_RON_8;
+    held_error[0] = SWITCH_HELD_ERROR_0; held_error[1] = SWITCH_HELD_ERROR_1; held_error[2] = SWITCH_HELD_ERROR_2;
+    held_error[3] = SWITCH_HELD_ERROR_3; held_error[4] = SWITCH_HELD_ERROR_4; held_error[5] = SWITCH_HELD_ERROR_5;
+    held_error[6] = SWITCH_HELD_ERROR_6; held_error[7] = SWITCH_HELD_ERROR_7; held_error[8] = SWITCH_HELD_ERROR_8;
     if ($value$plusargs("tracking_step_ns=%g", step_ns)) ;
     build_grid();
 
@@ -193,14 +222,22 @@ module guasar_model (
     return (charge[side] + coupled(side, t_ns)) / total[side];
   endfunction
 
-  // on-resistance, interpolated in the switch table and held at its ends
-  function real ron(input real v);
-    if (v <= switch_vin[0]) return switch_ron[0];
+  // the on-resistance or held-error table at v, interpolated and held at its ends
+  function real switch_table(input bit held, input int k);
+    return held ? held_error[k] : switch_ron[k];
+  endfunction
+
+  function real interpolate(input bit held, input real v);
+    if (v <= switch_vin[0]) return switch_table(held, 0);
     for (int k = 1; k < 9; k++)
       if (v <= switch_vin[k])
-        return switch_ron[k - 1] + (switch_ron[k] - switch_ron[k - 1]) *
+        return switch_table(held, k - 1) + (switch_table(held, k) - switch_table(held, k - 1)) *
                (v - switch_vin[k - 1]) / (switch_vin[k] - switch_vin[k - 1]);
-    return switch_ron[8];
+    return switch_table(held, 8);
+  endfunction
+
+  function real ron(input real v);
+    return interpolate(1'b0, v);
   endfunction
 
   function void build_grid();
@@ -284,16 +321,21 @@ module guasar_model (
     tracking = 1'b1;
   end
 
-  // hold with kT/C noise on each side
+  // The plates stop following the input one aperture after smp falls at the sequencer's port. Each side then
+  // takes the switch's held error at its input level, and kT/C noise.
   always @(negedge smp)
     if (tracking) begin
+      #(APERTURE_NS);
       advance($realtime);
+      top_v[P] += interpolate(1'b1, model_source::positive($realtime));
+      top_v[N] += interpolate(1'b1, model_source::negative($realtime));
       for (int side = 0; side < 2; side++) begin
         if (noise_on)
           top_v[side] += gaussian() * $sqrt(BOLTZMANN * (TEMP_C + 273.15) / total[side]);
         charge[side] = total[side] * top_v[side] - coupled(side, $realtime);
       end
       held_input = model_source::differential($realtime);
+      held_ns = $realtime;
       tracking = 1'b0;
     end
 
@@ -340,18 +382,85 @@ module guasar_model (
     end
   end
 
-  // comparator, clocked like the macro's clkc; its noise is the estimate from .noise
+  // Preamplifier: one pole from the top-plate difference to the latch inputs, clipped at its output swing.
+  // It is held at zero while auto-zero or the equalisation pulse lasts, and sees no input while isolated.
+  // A zero time constant makes it memoryless.
+  real amp = 0.0;
+  real amp_ns = 0.0;
+  real preamp_step_ns = STEP_NS;
+  bit  joined = 1'b0;
+  bit  zeroing = 1'b1;
+  bit  equalising = 1'b0;
+
+  initial if ($value$plusargs("preamp_step_ns=%g", preamp_step_ns)) ;
+
+  function real clipped(input real value);
+    if (value > PREAMP_CLIP_V) return PREAMP_CLIP_V;
+    if (value < -PREAMP_CLIP_V) return -PREAMP_CLIP_V;
+    return value;
+  endfunction
+
+  function real preamp_target(input real t_ns);
+    if (!joined) return -PREAMP_GAIN * COMPARATOR_OFFSET_V;
+    return PREAMP_GAIN * (top(P, t_ns) - top(N, t_ns) - COMPARATOR_OFFSET_V);
+  endfunction
+
+  // Over a step the input is taken as linear and the pole is solved exactly for that ramp.
+  task preamp_advance(input real t_ns);
+    real next, step, begin_target, end_target, lag;
+    if (t_ns <= amp_ns) return;
+    if (zeroing || equalising) amp = 0.0;
+    else if (TAU_NS <= 0.0) amp = clipped(preamp_target(t_ns));
+    else if (!joined) amp = clipped(preamp_target(t_ns) + (amp - preamp_target(t_ns)) * $exp(-(t_ns - amp_ns) / TAU_NS));
+    else begin
+      begin_target = preamp_target(amp_ns);
+      while (amp_ns < t_ns - 1e-6) begin
+        next = (amp_ns + preamp_step_ns < t_ns) ? amp_ns + preamp_step_ns : t_ns;
+        step = next - amp_ns;
+        end_target = preamp_target(next);
+        lag = (end_target - begin_target) / step * TAU_NS;
+        amp = clipped(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS));
+        begin_target = end_target;
+        amp_ns = next;
+      end
+    end
+    amp_ns = t_ns;
+  endtask
+
+  always @(iso) begin
+    preamp_advance($realtime);
+    joined = (iso === 1'b1);
+  end
+
+  always @(az) begin
+    preamp_advance($realtime);
+    zeroing = (az === 1'b1);
+  end
+
+  // comparator, clocked like the macro's clkc; the equalisation pulse starts as clkc falls and ends a fixed
+  // time after the clk pin's falling edge
   wire latch_clock = clk & cmpen;
 
+  always @(negedge latch_clock) begin
+    equalising = 1'b1;
+    amp = 0.0;
+    amp_ns = $realtime;
+    #(EQ_END_NS);
+    amp_ns = $realtime;
+    equalising = 1'b0;
+  end
+
+  // the latch decides on the sign of the preamplifier's output; the noise is the estimate from .noise
   always @(posedge latch_clock) begin
-    real difference;
+    real decided;
     if (tracking) begin
       errors++;
       $error("comparator evaluated while the switches track");
     end
-    difference = top(P, $realtime) - top(N, $realtime) - COMPARATOR_OFFSET_V;
-    if (noise_on) difference += gaussian() * COMPARATOR_NOISE_ESTIMATE_V;
-    cmp <= #(DECISION_NS) difference > 0.0;
+    preamp_advance($realtime);
+    decided = amp;
+    if (noise_on) decided += PREAMP_GAIN * gaussian() * COMPARATOR_NOISE_ESTIMATE_V;
+    cmp <= #(DECISION_NS) decided > 0.0;
   end
 
 endmodule

@@ -5,7 +5,6 @@ module guasar_model_bench;
   `include "model_parameters.svh"
 
   localparam real PERIOD_NS = 62.5;
-  localparam real RELEASE_NS = 313.0;
   localparam real PHASE_RAD = 0.2;
 
   logic       clk = 1'b0;
@@ -22,14 +21,31 @@ module guasar_model_bench;
   import model_source::set_timing;
   import model_source::MAX_LEVELS;
 
-  // clock rising at multiples of the period, power-down released as in the transistor bench
-  initial forever begin
-    clk = 1'b1;
-    #(PERIOD_NS / 2.0) clk = 1'b0;
-    #(PERIOD_NS / 2.0);
-  end
+  // The clock stands for the sequencer's clk pin, high for 55% of the period as in the transistor decks unless
+  // told otherwise, and power-down is released as in the adc bench. A bench that matches a deck gives the
+  // times of its clk pin and pd release.
+  real clock_rise_ns = 0.0;
+  real clock_high_ns = 0.55 * PERIOD_NS;
+  real release_ns = 313.0;
 
-  initial #(RELEASE_NS) pd = 1'b0;
+  initial begin
+    if ($value$plusargs("clock_rise_ns=%g", clock_rise_ns)) ;
+    if ($value$plusargs("clock_high_ns=%g", clock_high_ns)) ;
+    if ($value$plusargs("release_ns=%g", release_ns)) ;
+    if (clock_rise_ns < 0.0 || clock_rise_ns >= PERIOD_NS || clock_high_ns <= 0.0 || clock_high_ns >= PERIOD_NS)
+      $fatal(1, "clock rising at %.3f ns and high for %.3f ns is not a clock", clock_rise_ns, clock_high_ns);
+    fork
+      #(release_ns) pd = 1'b0;
+      begin
+        if (clock_rise_ns > 0.0) #(clock_rise_ns);
+        forever begin
+          clk = 1'b1;
+          #(clock_high_ns) clk = 1'b0;
+          #(PERIOD_NS - clock_high_ns);
+        end
+      end
+    join_none
+  end
 
   // stimulus and record header
   logic [63:0] kind;
@@ -39,7 +55,7 @@ module guasar_model_bench;
   int    seed = 1;
   int    written = 0;
   int    record_file;
-  real   amplitude_v, start_v, stop_v;
+  real   amplitude_v, start_v, stop_v, frequency_hz, phase_rad;
 
   task automatic require_real(input string name, output real value);
     if (!$value$plusargs({name, "=%g"}, value)) $fatal(1, "+%s= is missing", name);
@@ -61,6 +77,12 @@ module guasar_model_bench;
         require_real("amplitude_v", amplitude_v);
         if (!$value$plusargs("cycles=%d", cycles) || cycles < 1) $fatal(1, "+cycles= is missing");
         use_sine(amplitude_v, real'(cycles) / (real'(samples) * period_ns), PHASE_RAD);
+      end
+      "tone": begin
+        require_real("amplitude_v", amplitude_v);
+        require_real("frequency_hz", frequency_hz);
+        require_real("phase_rad", phase_rad);
+        use_sine(amplitude_v, frequency_hz * 1e-9, phase_rad);
       end
       "ramp": begin
         require_real("start_v", start_v);
@@ -92,19 +114,24 @@ module guasar_model_bench;
       $fwrite(record_file, "# cycles = %0d\n", cycles);
       $fwrite(record_file, "# amplitude_v = %.9e\n", amplitude_v);
     end
+    if (kind == "tone") begin
+      $fwrite(record_file, "# amplitude_v = %.9e\n", amplitude_v);
+      $fwrite(record_file, "# frequency_hz = %.9e\n", frequency_hz);
+      $fwrite(record_file, "# phase_rad = %.9e\n", phase_rad);
+    end
     if (kind == "ramp") begin
       $fwrite(record_file, "# start_v = %.9e\n", start_v);
       $fwrite(record_file, "# stop_v = %.9e\n", stop_v);
     end
     $fwrite(record_file, "# seed = %0d\n", seed);
     $fwrite(record_file, "# noise = %0d\n", dut.noise_on);
-    $fwrite(record_file, "index code dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 input_v\n");
+    $fwrite(record_file, "index code dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 input_v hold_ns\n");
   end
 
-  // stimulus time origin: the first sampling phase
+  // stimulus time origin: the first sampling phase, but a tone keeps the time axis of the deck it matches
   initial begin
     @(posedge dut.smp);
-    set_timing(VREF / 2.0, period_ns, $realtime);
+    if (kind != "tone") set_timing(VREF / 2.0, period_ns, $realtime);
   end
 
   // one line a conversion
@@ -112,7 +139,7 @@ module guasar_model_bench;
     if ($isunknown(dout)) $fatal(1, "unknown output code at %.1f ns", $realtime);
     $fwrite(record_file, "%0d %0d", written, dout);
     for (int b = 9; b >= 0; b--) $fwrite(record_file, " %0d", dout[b]);
-    $fwrite(record_file, " %.9e\n", dut.held_input);
+    $fwrite(record_file, " %.9e %.4f\n", dut.held_input, dut.held_ns);
     written++;
     if (written == samples) begin
       if (dut.errors != 0) $fatal(1, "%0d model errors", dut.errors);
@@ -125,7 +152,7 @@ module guasar_model_bench;
   // watchdog by conversion count: wake-up plus one period a sample
   initial begin
     wait (samples > 0);
-    #(RELEASE_NS + 40.0 * PERIOD_NS + (real'(samples) + 2.0) * 16.0 * PERIOD_NS);
+    #(release_ns + 40.0 * PERIOD_NS + (real'(samples) + 2.0) * 16.0 * PERIOD_NS);
     $fatal(1, "%0d of %0d conversions after the watchdog time", written, samples);
   end
 
