@@ -215,12 +215,12 @@ def main(arguments=None):
     setting = blocks.Setting()
 
     values, times = block_runs(setting)
-    path = write_parameters(setting.folder / "parameters.txt", values, setting)
     for name, seconds in times.items():
         print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr)
     for name, value in block_figures(values, setting).items():
         print(f"{name} = {value:.6g}")
     print("comparator_noise_uv is an estimate from .noise")
+    path = write_parameters(setting.folder / "parameters.txt", values, setting)
     if options.parameters_only:
         return
 
