@@ -2,7 +2,9 @@
 
 import argparse
 import math
+import re
 import sys
+from pathlib import Path
 
 from guasar import blocks, linearity, measure, model, record, settling, spectrum
 
@@ -15,6 +17,7 @@ SIDES = ("p", "n")
 SWITCH_POINTS = 9
 SOURCE_OHM = 200
 TOP_WIRE_F = 4e-15
+DELAY_FILE = blocks.ROOT / "build" / "flow" / "sequencer_delay.spice"
 TCLK = 62.5e-9
 DRIVER_NAMES = ["r", "g", "bottom", "top", "vref"]
 VCM_NAMES = ["vcm", "g", "bottom", "vref"]
@@ -133,26 +136,39 @@ def block_runs(setting):
     return values, times
 
 
-def parameters(values, setting):
-    """The model's parameter file entries, in the file's order."""
+def sequencer_delay(path=None):
+    """The routed sequencer's clock-to-output delay in seconds, from the parameter line that the flow writes."""
+    path = DELAY_FILE if path is None else path
     try:
-        found = {"vdd": setting.vdd, "vref": setting.vref, "temp_c": setting.temp}
-        for side in SIDES:
-            for group in GROUPS:
-                found[f"cap_{side}_{group}"] = values[f"cap_{side}_{group}"]
-        for side in SIDES:
-            found[f"cap_{side}_top"] = (values[f"array_{side}_top"] + values["switch_off"]
-                                        + values[f"comparator_cin_{side}"] + TOP_WIRE_F)
-        for index in range(SWITCH_POINTS):
-            found[f"switch_vin_{index}"] = values[f"switch_vin_{index}"]
-        for index in range(SWITCH_POINTS):
-            found[f"switch_ron_{index}"] = values[f"switch_ron_{index}"]
-        for name in ("comparator_offset_v", "comparator_noise_v", "driver_tau_vref_s", "driver_tau_ground_s",
-                     "driver_tau_vcm_s", "driver_delay_s", "vcm_v", "vcm_tau_s"):
-            found[name] = values[name]
+        text = Path(path).read_text()
+    except OSError as error:
+        raise blocks.BenchError(f"no routed sequencer delay ({error}); make flow writes it") from None
+    found = re.findall(r"^\.param\s+sequencer_delay\s*=\s*([0-9.eE+-]+)n\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise blocks.BenchError(f"{path}: {len(found)} lines '.param sequencer_delay = N n', expected one")
+    delay = float(found[0]) * 1e-9
+    if not 0 < delay < TCLK / 2:
+        raise blocks.BenchError(f"{path}: sequencer delay {delay * 1e9} ns is out of range")
+    return delay
+
+
+def parameters(values, setting, delay_file=None):
+    """The model's parameter file entries, in the file's order."""
+    fixed = {"vdd": setting.vdd, "vref": setting.vref, "temp_c": setting.temp, "source_ohm": SOURCE_OHM,
+             "sequencer_delay_s": sequencer_delay(delay_file)}
+    found = {}
+    try:
+        for name in model.NAMES:
+            if name in fixed:
+                found[name] = fixed[name]
+            elif name in ("cap_p_top", "cap_n_top"):
+                side = name[4]
+                found[name] = (values[f"array_{side}_top"] + values["switch_off"] + values[f"comparator_cin_{side}"]
+                               + TOP_WIRE_F)
+            else:
+                found[name] = values[name]
     except KeyError as error:
         raise blocks.BenchError(f"no block run gave {error.args[0]}") from None
-    found["source_ohm"] = SOURCE_OHM
     return found
 
 
@@ -163,7 +179,9 @@ def write_parameters(path, values, setting):
         "# cap_*_top: array top plate to avss, switch output side when off, comparator input, 4 fF estimated wire",
         "# comparator_noise_v: an estimate from .noise, with the auto-zero sample",
         "# driver_*: 64-unit group through its driver, single pole fitted to the 90% and 99.9% points of each move",
-        "# vcm_tau_s: slowest exponential from the peak that bounds the recovery after a one-unit kick, half the array on vcm",
+        "# preamp_*, comparator_eq_end_s and comparator_decision_s: comparator dynamics run, clock at the sequencer's clk pin",
+        "# switch_held_error_*, switch_aperture_s: sampling switch on the side's capacitance, aperture from the smp port",
+        "# sequencer_delay_s: routed sequencer at the slow corner, every corner, as in the transistor decks",
     ]
     for name, value in parameters(values, setting).items():
         if not math.isfinite(value):

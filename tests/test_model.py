@@ -255,3 +255,11 @@ def test_short_sine_is_near_ideal(tmp_path):
     found = record.read(model.run_sine(parameters, 256, 127, amplitude, tmp_path, seed=2), "sine")
     spectrum.check_unclipped(found.codes)
     assert spectrum.analyse(found.codes, 127).sndr_db > 60.0
+
+
+def test_sndr_path_rejects_a_clipped_record(tmp_path, monkeypatch, capsys):
+    require_icarus()
+    monkeypatch.setattr(model, "AMPLITUDE_DBFS", 0.5)
+    with pytest.raises(spectrum.SpectrumError, match="clips"):
+        model.main(["--parameters", str(NOMINAL), "--folder", str(tmp_path), "--samples", "256"])
+    assert "sndr_db" not in capsys.readouterr().out

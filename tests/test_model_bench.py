@@ -17,8 +17,19 @@ PARAMETER_NAMES = (["vdd", "vref", "temp_c"]
                    + [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for index in range(1, 9)]
                    + ["cap_p_top", "cap_n_top"]
                    + [f"switch_vin_{index}" for index in range(9)] + [f"switch_ron_{index}" for index in range(9)]
-                   + ["comparator_offset_v", "comparator_noise_v", "driver_tau_vref_s", "driver_tau_ground_s",
-                      "driver_tau_vcm_s", "driver_delay_s", "vcm_v", "vcm_tau_s", "source_ohm"])
+                   + [f"switch_held_error_{index}" for index in range(9)]
+                   + ["switch_aperture_s", "comparator_offset_v", "comparator_noise_v", "preamp_gain", "preamp_tau_s",
+                      "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s", "driver_tau_vref_s",
+                      "driver_tau_ground_s", "driver_tau_vcm_s", "driver_delay_s", "sequencer_delay_s", "vcm_v",
+                      "source_ohm"])
+
+
+@pytest.fixture(autouse=True)
+def routed_delay(tmp_path, monkeypatch):
+    path = tmp_path / "sequencer_delay.spice"
+    path.write_text("* routed delay\n.param sequencer_delay = 3.8150n\n")
+    monkeypatch.setattr(model_bench, "DELAY_FILE", path)
+    return path
 
 
 def step(time, edge, delay, tau, initial, final):
@@ -171,6 +182,9 @@ def block_values():
     values.update({"comparator_offset_v": -2e-4, "comparator_noise_v": 2.7e-4, "driver_tau_vref_s": 1.6e-9,
                    "driver_tau_ground_s": 2.1e-9, "driver_tau_vcm_s": 1.6e-9, "driver_delay_s": 2.2e-9,
                    "vcm_v": 0.6003, "vcm_tau_s": 53e-9, "vcm_overshoot": 0.13})
+    values.update({f"switch_held_error_{index}": (index - 4) * 1e-5 for index in range(9)})
+    values.update({"switch_aperture_s": 0.6e-9, "preamp_gain": 30.0, "preamp_tau_s": 3e-9, "preamp_clip_v": 0.9,
+                   "comparator_eq_end_s": 8e-9, "comparator_decision_s": 5e-9})
     return values
 
 
@@ -195,6 +209,22 @@ def test_parameter_file_holds_every_name_once(tmp_path):
     assert entries["cap_n_top"] == pytest.approx((25 + 18 + 20 + 4) * 1e-15)
     assert entries["comparator_offset_v"] == -2e-4
     assert entries["source_ohm"] == 200
+    assert entries["sequencer_delay_s"] == pytest.approx(3.815e-9)
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".param sequencer_delay = 3.8150\n",
+                                  ".param sequencer_delay = 3.8150n\n.param sequencer_delay = 3.9n\n",
+                                  ".param sequencer_delay = 40n\n", ".param sequencer_delay = x.1n\n"])
+def test_routed_delay_must_be_one_plain_line(tmp_path, text):
+    path = tmp_path / "delay.spice"
+    path.write_text(text)
+    with pytest.raises(blocks.BenchError):
+        model_bench.sequencer_delay(path)
+
+
+def test_routed_delay_file_must_exist(tmp_path):
+    with pytest.raises(blocks.BenchError, match="make flow"):
+        model_bench.sequencer_delay(tmp_path / "none.spice")
 
 
 def test_parameter_file_fails_on_a_missing_block_value(tmp_path):
@@ -206,7 +236,7 @@ def test_parameter_file_fails_on_a_missing_block_value(tmp_path):
 
 def test_parameter_file_fails_on_a_value_that_is_not_a_number(tmp_path):
     values = block_values()
-    values["vcm_tau_s"] = float("nan")
+    values["preamp_tau_s"] = float("nan")
     with pytest.raises(blocks.BenchError):
         model_bench.write_parameters(tmp_path / "parameters.txt", values, setting(tmp_path))
 
@@ -250,6 +280,7 @@ def agreement_run(tmp_path, monkeypatch, capsys, model_codes):
         return model_codes
 
     fake = types.ModuleType("guasar.model")
+    fake.NAMES = model_bench.model.NAMES
     fake.read_parameters = lambda path: read(path)
     fake.run_dc = run_dc
     monkeypatch.setattr(model_bench, "model", fake)

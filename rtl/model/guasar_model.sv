@@ -11,6 +11,8 @@ module guasar_model (
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real STEP_NS = 1.0;
+  localparam real PREAMP_STEP_NS = 2.0;
+  localparam real QUIET_TAUS = 12.0;
   localparam real SETTLED_TAUS = 30.0;
   localparam real DELAY_NS = SEQUENCER_DELAY_S * 1e9;
   localparam real APERTURE_NS = SWITCH_APERTURE_S * 1e9;
@@ -387,7 +389,7 @@ module guasar_model (
   // A zero time constant makes it memoryless.
   real amp = 0.0;
   real amp_ns = 0.0;
-  real preamp_step_ns = STEP_NS;
+  real preamp_step_ns = PREAMP_STEP_NS;
   bit  joined = 1'b0;
   bit  zeroing = 1'b1;
   bit  equalising = 1'b0;
@@ -405,23 +407,39 @@ module guasar_model (
     return PREAMP_GAIN * (top(P, t_ns) - top(N, t_ns) - COMPARATOR_OFFSET_V);
   endfunction
 
+  // Bottom-plate moves in flight decay below a few uV once QUIET_TAUS of their time constant have passed, and
+  // from then on the preamplifier's input is constant.
+  function real quiet_ns();
+    real latest;
+    latest = 0.0;
+    for (int j = 0; j < 2 * TERMS; j++)
+      if (term_end_ns[j] > amp_ns && term_move_ns[j] + QUIET_TAUS * term_tau_ns[j] > latest)
+        latest = term_move_ns[j] + QUIET_TAUS * term_tau_ns[j];
+    return latest;
+  endfunction
+
   // Over a step the input is taken as linear and the pole is solved exactly for that ramp.
   task preamp_advance(input real t_ns);
-    real next, step, begin_target, end_target, lag;
+    real next, step, begin_target, end_target, lag, settle_ns;
     if (t_ns <= amp_ns) return;
     if (zeroing || equalising) amp = 0.0;
     else if (TAU_NS <= 0.0) amp = clipped(preamp_target(t_ns));
-    else if (!joined) amp = clipped(preamp_target(t_ns) + (amp - preamp_target(t_ns)) * $exp(-(t_ns - amp_ns) / TAU_NS));
     else begin
+      settle_ns = joined ? quiet_ns() : 0.0;
+      if (settle_ns > t_ns) settle_ns = t_ns;
       begin_target = preamp_target(amp_ns);
-      while (amp_ns < t_ns - 1e-6) begin
-        next = (amp_ns + preamp_step_ns < t_ns) ? amp_ns + preamp_step_ns : t_ns;
+      while (amp_ns < settle_ns - 1e-6) begin
+        next = (amp_ns + preamp_step_ns < settle_ns) ? amp_ns + preamp_step_ns : settle_ns;
         step = next - amp_ns;
         end_target = preamp_target(next);
         lag = (end_target - begin_target) / step * TAU_NS;
         amp = clipped(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS));
         begin_target = end_target;
         amp_ns = next;
+      end
+      if (amp_ns < t_ns) begin
+        end_target = preamp_target(t_ns);
+        amp = clipped(end_target + (amp - end_target) * $exp(-(t_ns - amp_ns) / TAU_NS));
       end
     end
     amp_ns = t_ns;
