@@ -159,8 +159,10 @@ module logic_bench;
     #199.3;
     release_at(7.0);
 
+    // each new input half a cycle after the sequencer's smp falls, once the model has held the last one
     foreach (inputs[k]) begin
       @(negedge dut.core.smp);
+      #(PERIOD_NS / 2.0);
       if (k + 1 < inputs.size()) apply(inputs[k + 1]);
     end
 

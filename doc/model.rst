@@ -8,12 +8,19 @@ guasar/model.py writes its parameters, compiles it once for each folder and read
 Analog part
 -----------
 
+Every output of the sequencer reaches the analog part one routed clock-to-output delay after the model's clock
+edge, as in the transistor decks, where the co-simulated sequencer switches its outputs at the slow corner's
+figure from the flow (sequencer_delay_s). The model's clock stands for the sequencer's clk pin and is high for 55%
+of the period, the duty limit that leaves the DAC the least time.
+
 While smp is high each top plate follows its input through the source resistance and the sampling switch into
 the side's total capacitance, C_side, the sum of the 16 group capacitances and cap_top. The switch's on-resistance
 is interpolated in the switch table at the switch input, which lies between source and top plate in the ratio of
 the two resistances. The tracking is integrated in steps of 1 ns, each solved exactly for an input that is
-linear over the step, so the signal dependence of Ron appears as distortion of a fast input. The sample is held
-at the falling edge of smp, and kT/C noise of rms sqrt(k T / C_side) is added to each side.
+linear over the step, so the signal dependence of Ron appears as distortion of a fast input. The plates stop
+following the input switch_aperture_s after smp falls at the sequencer's port, which covers the gate buffer and
+the switch's own turn-off. Each side then takes the switch's held error, interpolated in the held-error table at
+that side's input, and kT/C noise of rms sqrt(k T / C_side).
 
 After the hold each top plate floats, and its voltage follows from charge conservation:
 
@@ -26,23 +33,45 @@ constant of its new level (driver_tau_vref_s, driver_tau_ground_s or driver_tau_
 settled at a comparator edge is in the decision. The same equations hold while tracking, so the bottom plates'
 return to their sampling levels kicks the top plates as it does in the macro.
 
-The comparator evaluates on each rising edge of clk AND cmpen, as clkc does in the macro:
+The comparator is a preamplifier of one pole ahead of the latch. Its output amp, the differential voltage at the
+latch's inputs, follows
 
-    cmp = (V_topp - V_topn - comparator_offset_v + n > 0)
+    amp(t + h) = amp(t) + (G (V_topp - V_topn - comparator_offset_v) - amp(t)) (1 - exp(-h / tau)),  clipped at +-A
 
-where n is Gaussian with the rms comparator_noise_v. That noise is an estimate from .noise, because ngspice's
-devices are silent in transient, and the model's names and printed text say so. Noise draws come from a seeded
-xorshift generator, so a run repeats exactly for a given seed. vcm is held at vcm_v. vcm_tau_s is read and
-checked but not used, because the size of the kick on vcm needs the capacitance on that node, which the
-parameters do not give. The kick is small by design: at each step one side's group leaves vref for vcm while the
-other side's matching group leaves ground for vcm, so the charges that vcm delivers cancel when vcm is vref/2, and
-the remainder scales with the vcm error.
+with G = preamp_gain, tau = preamp_tau_s and A = preamp_clip_v. The input is integrated in steps of 2 ns, each
+solved exactly for an input that is linear over the step, until the bottom-plate moves in flight have decayed by
+exp(-12), and in one step after that. amp is held at zero while az is high and while the equalisation pulse lasts,
+from each falling edge of clk AND cmpen to comparator_eq_end_s after the clock's falling edge; while iso is low the
+preamplifier sees no input. A zero time constant makes the comparator memoryless. The latch evaluates on each
+rising edge of clk AND cmpen, as clkc does in the macro, and decides on the sign of
+
+    amp + G n
+
+where n is Gaussian with the rms comparator_noise_v. The result reaches the sequencer's cmp input
+comparator_decision_s later. The noise is an estimate from .noise, because ngspice's devices are silent in
+transient, and the model's names and printed text say so. Noise draws come from a seeded xorshift generator, so a
+run repeats exactly for a given seed.
+
+A pulse that outlasts the move leaves no memory: the preamplifier starts from zero on the new residue, and its
+sign is right at the edge whatever tau is. A move that is still under way when the pulse ends drives amp towards
+the old residue first, where it clips, and amp must then swing back through zero before the edge. That is the
+comparator's memory in the model, and it is set by the block run's G, tau, A and pulse end at the same corner and
+sample.
+
+vcm is held at vcm_v, and its recovery after a kick is not modelled. At each step one side's group leaves vref for
+vcm while the other side's matching group leaves ground for vcm, so the charges that vcm delivers cancel when vcm
+is vref/2, and the remainder scales with the vcm error. The groups on vcm are equal on the two sides after every
+step, so what is left of a kick reaches both top plates alike and does not enter the decision. The vcm block run
+still prints the recovery time constant and overshoot (vcm_tau_ns, vcm_overshoot_pct), and the adc bench's
+cm_shift row holds the common mode on transistors.
 
 The bench (rtl/model/guasar_model_bench.sv) clocks the model at 16 MHz, holds pd until 313 ns as the adc
 bench does, and lets the sequencer's own wake-up wait run. Conversions follow every 16 cycles (1 MS/s), and each
 dvalid writes one line of the record. The input (rtl/model/model_source.sv) is a function of time that the model
 calls at each tracking step: a list of DC levels, each applied half a conversion before it is tracked, a coherent
-sine or a slow ramp, all around a common mode of vref/2.
+sine or a slow ramp, all around a common mode of vref/2. A tone on a deck's own time axis (kind tone) takes the
+times of the deck's clk pin and pd release, so that the model converts the same input at the same instants as a
+transistor deck.
 
 Parameters
 ----------
@@ -58,16 +87,24 @@ vdd, vref, temp_c                        supply, reference and temperature of th
 cap_{p,n}_{h,l}1 .. 8                    group capacitances, bottom plate to top plate
 cap_p_top, cap_n_top                     rest of each top plate's capacitance to a fixed node
 switch_vin_0 .. 8, switch_ron_0 .. 8     sampling switch on-resistance against its input voltage
+switch_held_error_0 .. 8                 held top plate less the input, at the same input voltages
+switch_aperture_s                        smp falling at the sequencer's port to the hold
 comparator_offset_v                      input offset, positive when topp must exceed topn to read 1
 comparator_noise_v                       input-referred rms noise, an estimate from .noise
+preamp_gain, preamp_tau_s, preamp_clip_v gain, time constant and output clip of the preamplifier
+comparator_eq_end_s                      clk's falling edge to the end of the equalisation pulse
+comparator_decision_s                    clk's rising edge to the result at the sequencer's cmp pin
 driver_tau_vref_s, _ground_s, _vcm_s     bottom-plate settling time constant by target level
 driver_delay_s                           select edge to the start of the bottom-plate move
-vcm_v, vcm_tau_s                         vcm at rest and its recovery time constant (not used)
+sequencer_delay_s                        clk to every sequencer output, routed, slow corner
+vcm_v                                    vcm at rest
 source_ohm                               input source resistance of each side
 =======================================  ================================================================
 
 tests/cases/model_parameters_nominal.txt is a near-ideal set for development and tests: binary groups of a
-133 fF unit, 20 fF on each top plate, a flat 50 ohm switch, no offset, 275 uV of noise and 1 ns drivers.
+133 fF unit, 20 fF on each top plate, a flat 50 ohm switch with no held error, no offset, 275 uV of noise, a
+preamplifier of 2 ns, 1 ns drivers and the routed delay. tests/cases/model_parameters_ideal.txt, for the logic
+bench, has a memoryless comparator and no delay.
 
 Records
 -------
@@ -81,10 +118,11 @@ Kind   Header keys
 sine   kind, samples, cycles, amplitude_v, seed, noise
 ramp   kind, samples, start_v, stop_v, seed, noise
 dc     kind, samples, seed, noise
+tone   kind, samples, amplitude_v, frequency_hz, phase_rad, seed, noise
 =====  =============================================================
 
-The columns are ``index code dout9 dout8 ... dout0 input_v``. input_v is the differential source voltage at
-the hold. guasar/record.py reads a record strictly: the title, the header keys and their order, the column
+The columns are ``index code dout9 dout8 ... dout0 input_v hold_ns``. input_v is the differential source
+voltage at the hold, and hold_ns the time of the hold, which must rise from line to line. guasar/record.py reads a record strictly: the title, the header keys and their order, the column
 names, the number of fields on every line, the running index, each code against its bits in the order dout9 to
 dout0, the declared number of conversions and the end line. A record with swapped columns, reversed bits or
 missing lines therefore stops the measurement instead of giving a figure.
@@ -112,9 +150,12 @@ Use
 
 ``python3 -m guasar.model --parameters FILE --folder DIR [--samples 4096] [--ramp-samples N] [--seed S]`` runs
 the sine and the ramp and prints ``name = value`` lines: amplitude_dbfs, tone_bin, sndr_db, sfdr_db, enob_bits,
-dnl_lsb and inl_lsb (worst, with sign), their ranges and comparator_noise_estimate_uv. The ramp has 16384
-conversions unless given, 16 hits a code. It exits non-zero on any failure. From Python, ``run_dc``, ``run_sine`` and ``run_ramp`` in guasar/model.py give the codes of a list of DC
-inputs and the records of a sine or ramp.
+dnl_lsb and inl_lsb (worst, with sign), their ranges and comparator_noise_estimate_uv. A sine record that
+reaches code 0 or 1023 stops it before the spectrum. The ramp has 16384 conversions unless given, 16 hits a code,
+and ``--ramp-samples 0`` leaves it out; the model bench runs it at the nominal sample only, because the
+dac_array configuration holds the capacitors' mismatch to its own row. It exits non-zero on any failure. From
+Python, ``run_dc``, ``run_sine``, ``run_tone`` and ``run_ramp`` in guasar/model.py give the codes of a list of DC
+inputs and the records of a sine, a tone on a deck's time axis or a ramp.
 
 ``make model-spectrum`` (16384 samples) and ``make model-histogram`` (131072 conversions) run the nominal
 parameters by default (``MODEL_PARAMETERS=FILE`` to change) and write doc/model_spectrum.rst and

@@ -206,7 +206,8 @@ def main(argv=None):
     parser.add_argument("--parameters", required=True, type=Path)
     parser.add_argument("--folder", required=True, type=Path)
     parser.add_argument("--samples", type=int, default=4096, help="length of the coherent sine record")
-    parser.add_argument("--ramp-samples", type=int, default=RAMP_SAMPLES, help="conversions of the ramp histogram")
+    parser.add_argument("--ramp-samples", type=int, default=RAMP_SAMPLES,
+                        help="conversions of the ramp histogram, 0 for none")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
 
@@ -228,6 +229,10 @@ def main(argv=None):
     print(f"enob_bits = {tone.enob_bits:.3f}")
 
     # static linearity: the ramp runs without the model's noise, so each code's width is read to 1/16 LSB
+    if arguments.ramp_samples == 0:
+        print("no ramp: dnl and inl not run", file=sys.stderr)
+        print(f"comparator_noise_estimate_uv = {parameters['comparator_noise_v'] * 1e6:.2f}")
+        return
     ramp = record.read(run_ramp(parameters, arguments.ramp_samples, arguments.folder, arguments.seed, noise=False),
                        "ramp")
     widths = linearity.code_density(ramp.codes)

@@ -242,8 +242,11 @@ def main(arguments=None):
     if options.parameters_only:
         return
 
+    # The dac_array configuration holds the capacitors' mismatch to its own row, so the ramp for DNL and INL
+    # runs at the nominal sample only.
     seed = 1 if setting.seed is None else setting.seed
-    model.main(["--parameters", str(path), "--folder", str(setting.folder / "model"), "--seed", str(seed)])
+    ramp = [] if setting.seed is None else ["--ramp-samples", "0"]
+    model.main(["--parameters", str(path), "--folder", str(setting.folder / "model"), "--seed", str(seed), *ramp])
 
 
 if __name__ == "__main__":
