@@ -4,6 +4,8 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from guasar import blocks, linearity, measure, model, record, settling, spectrum
 
 # every failure that a block run or the model reports
@@ -18,6 +20,12 @@ TOP_WIRE_F = 4e-15
 TCLK = 62.5e-9
 DRIVER_NAMES = ["r", "g", "bottom", "top", "vref"]
 VCM_NAMES = ["vcm", "g", "bottom", "vref"]
+HOLD_NAMES = ["port", "source", "top", "current", "inject"]
+HOLD_READ = (20e-9, 30e-9)
+RAMP_FIT = (-100e-9, 0.0)
+RAMP_TRACK = (-60e-9, -10e-9)
+HELD_SETTLED_V = 5e-6
+APERTURE_LIMIT_S = 5e-9
 
 
 def dac_groups(setting):
@@ -119,8 +127,111 @@ def vcm_recovery(columns, vdd, window=100e-9):
     return {"vcm_v": rest, "vcm_tau_s": tau, "vcm_overshoot": overshoot}
 
 
+def switch_hold(setting):
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "switch_hold"))
+    columns = measure.read_wrdata(setting.folder / "switch_hold.txt", HOLD_NAMES)
+    return held_error_and_aperture(columns, setting.vdd, setting.vref), seconds
+
+
+def held_value(time, values, fall):
+    """The held plate over the reading window after a release, which must have stopped moving."""
+    middle = sum(HOLD_READ) / 2
+    first = settling.mean(time, values, fall + HOLD_READ[0], fall + middle)
+    second = settling.mean(time, values, fall + middle, fall + HOLD_READ[1])
+    if abs(second - first) > HELD_SETTLED_V:
+        raise blocks.BenchError(f"switch_hold: the plate still moves by {abs(second - first) * 1e6:.1f} uV "
+                                f"{HOLD_READ[0] * 1e9:.0f} ns after the release at {fall * 1e9:.1f} ns")
+    return (first + second) / 2
+
+
+def ramp(time, columns, fall):
+    """Slope of a ramp period's source, its value at the port's falling edge, and the series resistance from
+    source to plate while the plate tracks it."""
+    inside = (time >= fall + RAMP_FIT[0]) & (time <= fall + RAMP_FIT[1])
+    if np.count_nonzero(inside) < 3:
+        raise blocks.BenchError(f"switch_hold: too few points on the ramp before {fall * 1e9:.1f} ns")
+    slope, at_fall = np.polyfit(time[inside] - fall, columns["source"][inside], 1)
+    straight = columns["source"][inside] - (at_fall + slope * (time[inside] - fall))
+    if np.max(np.abs(straight)) > 10e-6:
+        raise blocks.BenchError(f"switch_hold: the source is not a ramp before {fall * 1e9:.1f} ns")
+    start, stop = fall + RAMP_TRACK[0], fall + RAMP_TRACK[1]
+    drop = settling.mean(time, columns["source"] - columns["top"], start, stop)
+    current = settling.mean(time, columns["current"], start, stop)
+    if not drop * current > 0:
+        raise blocks.BenchError(f"switch_hold: no tracking current on the ramp before {fall * 1e9:.1f} ns")
+    return slope, at_fall, drop / current
+
+
+def hold_capacitance(time, columns, after):
+    """The held plate's total capacitance from the charge step that follows the last release."""
+    inject = columns["inject"]
+    later = time > after
+    peak = float(np.max(inject[later], initial=0.0))
+    if not peak > 0:
+        raise blocks.BenchError("switch_hold: no charge step after the last release")
+    starts = measure.crossings(time[later], inject[later], peak / 2, rising=True)
+    ends = measure.crossings(time[later], inject[later], peak / 2, rising=False)
+    if len(starts) != 1 or len(ends) != 1:
+        raise blocks.BenchError(f"switch_hold: {len(starts)} charge steps, expected 1")
+    begin, end = starts[0] - 2e-9, ends[0] + 5e-9
+    before = settling.mean(time, columns["top"], begin - 10e-9, begin)
+    moved = settling.mean(time, columns["top"], end, end + 10e-9) - before
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    charge = float(np.trapezoid(np.interp(points, time, inject), points))
+    if not moved > 0:
+        raise blocks.BenchError("switch_hold: the charge step does not raise the held plate")
+    return charge / moved
+
+
+def held_error_and_aperture(columns, vdd, vref):
+    """Held error at the nine DC levels, and the aperture from the ramps' held values.
+
+    The first nine periods hold DC levels from 0 to vref in eighths and the last two hold ramps of opposite slope.
+    A ramp holds its value at t_eff from the port's falling edge, so t_eff comes from the difference of the two
+    held values over the difference of the slopes, and the model's instantaneous hold after its tracking lag
+    (source plus switch resistance into the held plate's capacitance) must come one lag later.
+    """
+    missing = [name for name in ["time", *HOLD_NAMES] if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"switch_hold: no column {', '.join(missing)}")
+    time = columns["time"]
+    falls = measure.crossings(time, columns["port"], vdd / 2, rising=False)
+    if len(falls) != SWITCH_POINTS + 2:
+        raise blocks.BenchError(f"switch_hold: {len(falls)} releases, expected {SWITCH_POINTS + 2}")
+
+    values = {}
+    for index, fall in enumerate(falls[:SWITCH_POINTS]):
+        level = settling.mean(time, columns["source"], fall + HOLD_READ[0], fall + HOLD_READ[1])
+        if abs(level - index * vref / (SWITCH_POINTS - 1)) > 1e-3:
+            raise blocks.BenchError(f"switch_hold: level {index} is {level:.4f} V, not {index}/8 of vref")
+        error = held_value(time, columns["top"], fall) - level
+        if not abs(error) < model.HELD_ERROR_LIMIT_V:
+            raise blocks.BenchError(f"switch_hold: held error {error * 1e3:.3f} mV at level {index}")
+        values[f"switch_held_error_{index}"] = error
+
+    ramps = [ramp(time, columns, fall) for fall in falls[SWITCH_POINTS:]]
+    (slope_a, start_a, _), (slope_b, start_b, _) = ramps
+    if not slope_a * slope_b < 0:
+        raise blocks.BenchError("switch_hold: the two ramps do not have opposite slopes")
+    held_a, held_b = (held_value(time, columns["top"], fall) for fall in falls[SWITCH_POINTS:])
+    t_eff = (held_a - held_b - (start_a - start_b)) / (slope_a - slope_b)
+    resistance = sum(found[2] for found in ramps) / 2
+    capacitance = hold_capacitance(time, columns, falls[-1] + HOLD_READ[1])
+    if not SOURCE_OHM < resistance < SOURCE_OHM + 200 or not 10e-12 < capacitance < 100e-12:
+        raise blocks.BenchError(f"switch_hold: {resistance:.1f} ohm or {capacitance * 1e12:.2f} pF out of range")
+    lag = resistance * capacitance
+    aperture = t_eff + lag
+    if not 0 < aperture < APERTURE_LIMIT_S:
+        raise blocks.BenchError(f"switch_hold: aperture {aperture * 1e9:.3f} ns (t_eff {t_eff * 1e9:.3f} ns, "
+                                f"lag {lag * 1e9:.3f} ns) out of range")
+    values.update({"switch_aperture_s": aperture, "switch_t_eff_s": t_eff, "switch_lag_s": lag,
+                   "switch_side_f": capacitance, "switch_ron_mid": resistance - SOURCE_OHM})
+    return values
+
+
 RUNS = [("dac_groups", dac_groups), ("comparator_offset", comparator), ("comparator_noise", comparator_noise),
-        ("switch", switch), ("driver", driver), ("vcm", vcm)]
+        ("switch", switch), ("switch_hold", switch_hold), ("driver", driver), ("vcm", vcm)]
 
 
 def block_runs(setting):
@@ -182,6 +293,7 @@ def block_figures(values, setting):
             error = values[f"cap_{side}_{group}"] / (total / 256) - weight
             worst_group = max(worst_group, abs(error))
     ron = [values[f"switch_ron_{index}"] for index in range(SWITCH_POINTS)]
+    held = [values[f"switch_held_error_{index}"] for index in range(SWITCH_POINTS)]
     return {
         "comparator_offset_mv": values["comparator_offset_v"] * 1e3,
         "comparator_noise_uv": values["comparator_noise_v"] * 1e6,
@@ -192,6 +304,13 @@ def block_figures(values, setting):
         "worst_group_error_lsb": worst_group,
         "switch_ron_max_ohm": max(ron),
         "switch_off_ff": values["switch_off"] * 1e15,
+        "switch_held_error_max_uv": max(abs(error) for error in held) * 1e6,
+        "switch_held_error_odd_uv": (held[-1] - held[0]) / 2 * 1e6,
+        "switch_aperture_ns": values["switch_aperture_s"] * 1e9,
+        "switch_t_eff_ns": values["switch_t_eff_s"] * 1e9,
+        "switch_lag_ns": values["switch_lag_s"] * 1e9,
+        "switch_side_pf": values["switch_side_f"] * 1e12,
+        "switch_ron_mid_ohm": values["switch_ron_mid"],
         "driver_tau_vref_ns": values["driver_tau_vref_s"] * 1e9,
         "driver_tau_ground_ns": values["driver_tau_ground_s"] * 1e9,
         "driver_tau_vcm_ns": values["driver_tau_vcm_s"] * 1e9,

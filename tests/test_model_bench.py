@@ -284,3 +284,121 @@ def test_model_inputs_are_the_transistor_deck_inputs():
     text = (blocks.TEMPLATES / "adc_codes.sp").read_text()
     typed = [float(value) for value in re.findall(r"^\.param vd\d = \{(-?[0-9.]+)\*lsb\}", text, re.MULTILINE)]
     assert typed == agreement.INPUTS_LSB
+
+
+HELD_ERRORS = [-680e-6, -705e-6, -720e-6, -740e-6, -760e-6, -785e-6, -810e-6, -845e-6, -890e-6]
+
+
+def hold_record(aperture=0.63e-9, resistance=239.0, capacitance=36e-12, slopes=(1.885e6, -1.885e6),
+                held_errors=HELD_ERRORS, swap_held=False):
+    """The switch_hold deck's signals: eleven releases at the port, nine DC levels and two ramps, the plate
+    tracking with a lag and holding one aperture after the port's edge, and a charge step after the last read."""
+    lag = resistance * capacitance
+    step = 0.05e-9
+    time = np.arange(0, 4.62e-6, step)
+    falls = [413e-9 + index * 412.5e-9 for index in range(11)]
+    port = np.zeros_like(time)
+    for fall in falls:
+        edges = np.minimum(time - (fall - 313e-9), fall + 0.5e-9 - time) / 1e-9
+        port = np.maximum(port, VDD * np.clip(edges, 0, 1))
+
+    source, top, current = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    held = []
+    for index, fall in enumerate(falls):
+        inside = time >= (falls[index - 1] + 49.5e-9 if index else 0.0)
+        if index < 9:
+            level = index * VREF / 8
+            source[inside] = level
+            top[inside] = np.where(time[inside] < fall, level, level + held_errors[index])
+            continue
+        slope = slopes[index - 9]
+        source[inside] = VREF / 2 + slope * np.clip(time[inside] - fall, -150e-9, 5e-9)
+        tracking = VREF / 2 + slope * np.clip(time[inside] - fall - lag, -150e-9, 5e-9)
+        held.append(VREF / 2 + slope * (aperture - lag) + held_errors[4])
+        top[inside] = np.where(time[inside] < fall + aperture, tracking, held[-1])
+        moving = inside & (time > fall - 150e-9 + lag) & (time < fall)
+        current[moving] = capacitance * slope
+    if swap_held:
+        for index, fall in enumerate(falls[9:]):
+            top[(time >= fall + aperture) & (time < fall + 49.5e-9)] = held[1 - index]
+
+    inject = np.where((time > falls[-1] + 40.5e-9) & (time < falls[-1] + 49.5e-9), 200e-6, 0.0)
+    top += np.cumsum(inject) * step / capacitance
+    return {"time": time, "port": port, "source": source, "top": top, "current": current, "inject": inject}
+
+
+def test_held_error_and_aperture_of_a_known_switch():
+    found = model_bench.held_error_and_aperture(hold_record(), VDD, VREF)
+    for index, error in enumerate(HELD_ERRORS):
+        assert found[f"switch_held_error_{index}"] == pytest.approx(error, abs=0.1e-6)
+    assert found["switch_side_f"] == pytest.approx(36e-12, rel=1e-3)
+    assert found["switch_lag_s"] == pytest.approx(239 * 36e-12, rel=2e-3)
+    assert found["switch_aperture_s"] == pytest.approx(0.63e-9, abs=20e-12)
+    assert found["switch_ron_mid"] == pytest.approx(39.0, abs=0.5)
+
+
+def test_aperture_is_the_same_with_the_falling_ramp_first():
+    record = hold_record(aperture=1.4e-9, slopes=(-1.885e6, 1.885e6))
+    found = model_bench.held_error_and_aperture(record, VDD, VREF)
+    assert found["switch_aperture_s"] == pytest.approx(1.4e-9, abs=20e-12)
+    assert found["switch_t_eff_s"] == pytest.approx(1.4e-9 - 239 * 36e-12, abs=20e-12)
+
+
+def test_aperture_follows_the_lag_of_a_larger_capacitance():
+    found = model_bench.held_error_and_aperture(hold_record(capacitance=72e-12), VDD, VREF)
+    assert found["switch_lag_s"] == pytest.approx(239 * 72e-12, rel=2e-3)
+    assert found["switch_aperture_s"] == pytest.approx(0.63e-9, abs=20e-12)
+
+
+def test_held_values_of_the_ramps_swapped_fail():
+    with pytest.raises(blocks.BenchError):
+        model_bench.held_error_and_aperture(hold_record(swap_held=True), VDD, VREF)
+
+
+def test_ramps_of_the_same_slope_fail():
+    with pytest.raises(blocks.BenchError):
+        model_bench.held_error_and_aperture(hold_record(slopes=(1.885e6, 1.885e6)), VDD, VREF)
+
+
+def test_hold_record_without_a_column_fails():
+    record = hold_record()
+    del record["inject"]
+    with pytest.raises(MeasureError):
+        model_bench.held_error_and_aperture(record, VDD, VREF)
+
+
+def test_hold_record_with_a_release_missing_fails():
+    record = hold_record()
+    record["port"][record["time"] > 4.3e-6] = 0.0
+    with pytest.raises(blocks.BenchError):
+        model_bench.held_error_and_aperture(record, VDD, VREF)
+
+
+def test_held_plate_still_moving_fails():
+    record = hold_record()
+    time = record["time"]
+    fall = 413e-9 + 3 * 412.5e-9
+    moving = (time > fall + 20e-9) & (time < fall + 49.5e-9)
+    record["top"][moving] += (time[moving] - fall - 20e-9) * 2e3
+    with pytest.raises(blocks.BenchError):
+        model_bench.held_error_and_aperture(record, VDD, VREF)
+
+
+@pytest.mark.parametrize("first, last", [(-890e-6, 300e-6), (300e-6, -890e-6)])
+def test_held_error_figures_take_the_largest_magnitude_in_either_order(first, last, tmp_path):
+    values = block_values()
+    errors = [first, 100e-6, -200e-6, 0, 50e-6, 0, 0, 0, last]
+    values.update({f"switch_held_error_{index}": error for index, error in enumerate(errors)})
+    values.update({"switch_aperture_s": 0.63e-9, "switch_t_eff_s": -7.96e-9, "switch_lag_s": 8.59e-9,
+                   "switch_side_f": 36e-12, "switch_ron_mid": 38.7})
+    found = model_bench.block_figures(values, setting(tmp_path))
+    assert found["switch_held_error_max_uv"] == pytest.approx(890)
+    assert found["switch_held_error_odd_uv"] == pytest.approx((last - first) / 2 * 1e6)
+    assert found["switch_aperture_ns"] == pytest.approx(0.63)
+    assert found["switch_side_pf"] == pytest.approx(36)
+
+
+def test_hold_deck_uses_the_bench_source_and_wire():
+    text = (blocks.TEMPLATES / "switch_hold.sp").read_text()
+    assert re.search(r"^\.param source_ohm = (\S+)$", text, re.MULTILINE).group(1) == str(model_bench.SOURCE_OHM)
+    assert re.search(r"^cwire top 0 (\S+)f$", text, re.MULTILINE).group(1) == f"{model_bench.TOP_WIRE_F * 1e15:g}"
