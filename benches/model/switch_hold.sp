@@ -22,8 +22,6 @@ vsmps smps 0 pulse(0 {vdd} {thold} 1n 1n {ttrack - 1n} {tperiod})
 xbsmp smps 0 0 avdd avdd smp sky130_fd_sc_hd__buf_2
 
 * input at 0 to vref in eighths, then a rising and a falling ramp through vref/2 at the port's falling edge
-* Each level is set 50 ns into the hold before its period, once the held value has been read, and each ramp
-* stops 5 ns after the edge, because the open switch couples the input's moves into the held plate.
 vsource src 0 pwl(0 0
 + {tperiod + 0.5*thold} 0 {tperiod + 0.5*thold + 1n} {step}
 + {2*tperiod + 0.5*thold} {step} {2*tperiod + 0.5*thold + 1n} {2*step}
