@@ -4,6 +4,8 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from guasar import blocks, linearity, measure, model, record, settling, spectrum
 
 # every failure that a block run or the model reports
@@ -18,6 +20,9 @@ TOP_WIRE_F = 4e-15
 TCLK = 62.5e-9
 DRIVER_NAMES = ["r", "g", "bottom", "top", "vref"]
 VCM_NAMES = ["vcm", "g", "bottom", "vref"]
+DYNAMICS_NAMES = ["clkd", "clkc", "eq", "amp_a", "amp_b", "topp", "topn", "cmp"]
+# sign of the residue at each evaluation of the dynamics deck
+DYNAMICS_SIGNS = [-1, 1, -1, 1, -1, 1]
 
 
 def dac_groups(setting):
@@ -119,8 +124,152 @@ def vcm_recovery(columns, vdd, window=100e-9):
     return {"vcm_v": rest, "vcm_tau_s": tau, "vcm_overshoot": overshoot}
 
 
+def comparator_dynamics(setting):
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_dynamics"))
+    columns = measure.read_wrdata(setting.folder / "comparator_dynamics.txt", DYNAMICS_NAMES)
+    return preamp_dynamics(columns, setting.vdd), seconds
+
+
+def preamp_dynamics(columns, vdd, margin=0.5e-9):
+    """Preamplifier gain, clip level and time constants, equalisation end and decision time of the dynamics deck.
+
+    amp is amp_a - amp_b, read at the clk pin's rising edge just ahead of clkc. The frame's six evaluations see
+    -x, +x and -x, then +x after a step from a saturating negative residue, -x after one from a saturating
+    positive residue, and +x after a step from -x. Each recovery is fitted to the one-pole crossing time
+    tau ln((A + T) / T), where T is the level that amp settles to after the step, so that the offset sits in
+    the target as it does in the model's.
+    """
+    missing = [name for name in ["time"] + DYNAMICS_NAMES if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"comparator_dynamics: no column {', '.join(missing)}")
+    time, half = columns["time"], vdd / 2
+    amp = columns["amp_a"] - columns["amp_b"]
+    top = columns["topp"] - columns["topn"]
+    edges, pulse_ends, eq_end = dynamics_clock(columns, half)
+
+    def at(values, when):
+        return measure.value_at(time, values, when)
+
+    residues = [at(top, edge) for edge in edges]
+    if any(sign * residue <= 0 for sign, residue in zip(DYNAMICS_SIGNS, residues)):
+        raise blocks.BenchError("comparator_dynamics: the residues at the evaluations do not alternate as the frame sets them")
+    small = min(residues[1], -residues[2])
+    decision = dynamics_decisions(columns, half, edges)
+    for edge, sign in zip(edges[1:], DYNAMICS_SIGNS[1:]):
+        if at(amp, edge) * sign <= 0:
+            raise blocks.BenchError(f"comparator_dynamics: amp has the wrong sign at {edge * 1e9:.2f} ns")
+    gain = (at(amp, edges[1]) - at(amp, edges[2])) / (residues[1] - residues[2])
+
+    # the step before each of the last three evaluations
+    steps = []
+    for index in range(3, len(edges)):
+        sign = DYNAMICS_SIGNS[index]
+        start, stop = pulse_ends[index - 1] + margin, edges[index] - margin
+        found = measure.crossings(time, top * sign, 0.0, rising=True)
+        found = found[(found > start) & (found < stop)]
+        if len(found) != 1:
+            raise blocks.BenchError(f"comparator_dynamics: {len(found)} input steps before the evaluation at "
+                                    f"{edges[index] * 1e9:.2f} ns, expected 1")
+        early, late = found[0] - 2e-9, found[0] + 2e-9
+        middle = (at(top, early) + at(top, late)) / 2
+        moment = measure.crossings(time, top * sign, middle * sign, rising=True)
+        moment = moment[(moment >= early) & (moment <= late)]
+        if not len(moment) or moment[0] < pulse_ends[index - 1] + 10e-9:
+            raise blocks.BenchError(f"comparator_dynamics: the step near {found[0] * 1e9:.2f} ns does not come well "
+                                    "after the pulse")
+        if abs(at(top, moment[0] - margin)) < (20 * small if index < 5 else 0.5 * small):
+            raise blocks.BenchError(f"comparator_dynamics: the residue before the step at {moment[0] * 1e9:.2f} ns "
+                                    "is not the one that the frame sets")
+        steps.append((moment[0], pulse_ends[index - 1], edges[index], sign))
+
+    clip = 0.0
+    for step, pulse, _, _ in steps[:2]:
+        held = (time > pulse) & (time < step - margin)
+        clip = max(clip, float(np.max(np.abs(amp[held]))))
+
+    def delay(step, level, sign, stop):
+        found = measure.crossings(time, amp * sign, level * sign, rising=True)
+        found = found[(found > step) & (found < stop)]
+        if not len(found):
+            raise blocks.BenchError(f"comparator_dynamics: amp does not reach {level * 1e3:.1f} mV after the step "
+                                    f"at {step * 1e9:.2f} ns")
+        return found[0] - step
+
+    # recoveries from the clip, then the small step
+    recovery = []
+    for step, _, edge, sign in steps[:2]:
+        target = at(amp, edge) * sign
+        if not 0 < target < clip / 2 or at(amp, step - margin) * sign > -clip / 2:
+            raise blocks.BenchError(f"comparator_dynamics: the recovery at {step * 1e9:.2f} ns does not start clipped "
+                                    "and end small")
+        recovery.append(delay(step, 0.0, sign, edge) / math.log((clip + target) / target))
+    step, _, edge, sign = steps[2]
+    initial, final = at(amp, step - margin), at(amp, edge)
+    if (final - initial) * sign <= 0 or max(abs(initial), abs(final)) > clip / 2:
+        raise blocks.BenchError("comparator_dynamics: the last step is not a small-signal step")
+    settling = delay(step, initial + 0.9 * (final - initial), sign, edge) / math.log(10)
+
+    values = {"preamp_gain": gain, "preamp_clip_v": clip, "preamp_tau_s": max(recovery), "preamp_tau_rise_s": recovery[0],
+              "preamp_tau_fall_s": recovery[1], "preamp_tau_small_s": settling, "comparator_eq_end_s": eq_end,
+              "comparator_decision_s": decision}
+    ranges = {"preamp_gain": (3, 300), "preamp_clip_v": (0.1, vdd), "preamp_tau_s": (0.1e-9, 30e-9),
+              "preamp_tau_small_s": (0.1e-9, 30e-9), "comparator_eq_end_s": (1e-9, 20e-9),
+              "comparator_decision_s": (0.1e-9, 20e-9)}
+    for name, (low, high) in ranges.items():
+        if not low < values[name] < high:
+            raise blocks.BenchError(f"comparator_dynamics: {name} = {values[name]:.4g} lies outside {low:g} to {high:g}")
+    return values
+
+
+def dynamics_clock(columns, half):
+    """The clk pin's rising edge at each evaluation, the end of each equalisation pulse, and the longest time from
+    the clk pin's falling edge to the end of its pulse."""
+    time = columns["time"]
+    rises = measure.crossings(time, columns["clkd"], half, rising=True)
+    falls = measure.crossings(time, columns["clkd"], half, rising=False)
+    starts = measure.crossings(time, columns["clkc"], half, rising=True)
+    ends = measure.crossings(time, columns["clkc"], half, rising=False)
+    pulses = measure.crossings(time, columns["eq"], half, rising=False)
+    if len(starts) != len(DYNAMICS_SIGNS) or len(ends) != len(DYNAMICS_SIGNS):
+        raise blocks.BenchError(f"comparator_dynamics: {len(starts)} evaluations and {len(ends)} ends, "
+                                f"expected {len(DYNAMICS_SIGNS)}")
+    edges, pulse_ends, eq_end = [], [], 0.0
+    for start, end in zip(starts, ends):
+        rise = rises[(rises <= start) & (rises > start - 3e-9)]
+        fall = falls[(falls <= end) & (falls > end - 3e-9)]
+        pulse = pulses[pulses > end]
+        if not len(rise) or not len(fall) or not len(pulse):
+            raise blocks.BenchError(f"comparator_dynamics: the evaluation at {start * 1e9:.2f} ns lacks a clk edge or "
+                                    "its equalisation pulse")
+        edges.append(rise[-1])
+        pulse_ends.append(pulse[0])
+        eq_end = max(eq_end, pulse[0] - fall[-1])
+    return edges, pulse_ends, eq_end
+
+
+def dynamics_decisions(columns, half, edges):
+    """Longest delay from the clk pin's rising edge to cmp crossing half supply, over the evaluations after the
+    first. Each must toggle cmp the way its residue's sign asks, stay there and be within a tenth of the supply of
+    the rail when clk falls."""
+    time, cmp = columns["time"], columns["cmp"]
+    falls = measure.crossings(time, columns["clkd"], half, rising=False)
+    longest = 0.0
+    for edge, sign in zip(edges[1:], DYNAMICS_SIGNS[1:]):
+        fall = falls[falls > edge][:1]
+        cross = measure.crossings(time, cmp, half, rising=sign > 0)
+        cross = cross[cross > edge][:1]
+        back = measure.crossings(time, cmp, half, rising=sign < 0)
+        if not len(fall) or not len(cross) or cross[0] > fall[0] or np.any((back > cross[0]) & (back < fall[0])):
+            raise blocks.BenchError(f"comparator_dynamics: no settled decision after {edge * 1e9:.2f} ns")
+        level = measure.value_at(time, cmp, fall[0]) / (2 * half)
+        if (level < 0.9 if sign > 0 else level > 0.1):
+            raise blocks.BenchError(f"comparator_dynamics: cmp at {level:.2f} of the supply when clk falls")
+        longest = max(longest, cross[0] - edge)
+    return longest
+
+
 RUNS = [("dac_groups", dac_groups), ("comparator_offset", comparator), ("comparator_noise", comparator_noise),
-        ("switch", switch), ("driver", driver), ("vcm", vcm)]
+        ("switch", switch), ("driver", driver), ("vcm", vcm), ("comparator_dynamics", comparator_dynamics)]
 
 
 def block_runs(setting):
@@ -199,6 +348,14 @@ def block_figures(values, setting):
         "vcm_error_mv": (values["vcm_v"] - setting.vref / 2) * 1e3,
         "vcm_tau_ns": values["vcm_tau_s"] * 1e9,
         "vcm_overshoot_pct": values["vcm_overshoot"] * 100,
+        "preamp_gain": values["preamp_gain"],
+        "preamp_tau_ns": values["preamp_tau_s"] * 1e9,
+        "preamp_tau_rise_ns": values["preamp_tau_rise_s"] * 1e9,
+        "preamp_tau_fall_ns": values["preamp_tau_fall_s"] * 1e9,
+        "preamp_tau_small_ns": values["preamp_tau_small_s"] * 1e9,
+        "preamp_clip_mv": values["preamp_clip_v"] * 1e3,
+        "comparator_eq_end_ns": values["comparator_eq_end_s"] * 1e9,
+        "comparator_decision_ns": values["comparator_decision_s"] * 1e9,
     }
 
 

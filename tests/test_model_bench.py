@@ -131,6 +131,123 @@ def test_vcm_recovery_fails_when_vcm_drifts_before_the_kick():
         model_bench.vcm_recovery(record, VDD)
 
 
+def dynamics_record(gain=26.0, clip=(0.93, 0.93), tau=(4e-9, 4e-9), eq_end=(7.8e-9,) * 6,
+                    decisions=(3.4e-9,) * 6, offset=0.3e-3, end=930e-9):
+    """The dynamics deck's frame around a one-pole preamplifier clipped at -clip[0] and +clip[1], whose time
+    constant is tau[1] while it recovers from the positive clip and tau[0] otherwise."""
+    tclk, duty, edge = 62.5e-9, 0.55, 0.1e-9
+    time = np.arange(0, end, 0.02e-9)
+    x, large = 2 * 2.34e-3, 256 * 2.34e-3
+
+    def pwl(points):
+        return np.interp(time, [when for when, _ in points], [value for _, value in points])
+
+    def pulses(spans):
+        points = [(0, 0.0)]
+        for rise, fall in spans:
+            points += [(rise - edge, 0.0), (rise + edge, VDD), (fall - edge, VDD), (fall + edge, 0.0)]
+        return pwl(points + [(end, 0.0)])
+
+    cycles = [6, 7, 8, 10, 12, 14]
+    clkd = pulses([(n * tclk, (n + duty) * tclk) for n in range(15)])
+    clkc = pulses([(n * tclk + 0.15e-9, (n + duty) * tclk + 0.15e-9) for n in cycles])
+    eq = pulses([((n + duty) * tclk + 0.3e-9, (n + duty) * tclk + width) for n, width in zip(cycles, eq_end)])
+    levels = [(5 * tclk + 5e-9, -x), ((6 + duty) * tclk + 3e-9, x), ((7 + duty) * tclk + 3e-9, -x),
+              ((8 + duty) * tclk + 3e-9, -large), ((8 + duty) * tclk + 40e-9, x), ((10 + duty) * tclk + 3e-9, large),
+              ((10 + duty) * tclk + 40e-9, -x), ((12 + duty) * tclk + 40e-9, x)]
+    points, level = [(0, 0.0)], 0.0
+    for when, value in levels:
+        points += [(when, level), (when + edge, value)]
+        level = value
+    top = pwl(points + [(end, level)])
+
+    amp = np.zeros_like(time)
+    falling = ((10 + duty) * tclk, 12 * tclk)
+    step = time[1] - time[0]
+    for index in range(1, len(time)):
+        if eq[index] > VDD / 2:
+            continue
+        pole = tau[1] if falling[0] < time[index] < falling[1] else tau[0]
+        target = gain * (top[index] - offset)
+        moved = target + (amp[index - 1] - target) * math.exp(-step / pole)
+        amp[index] = min(clip[1], max(-clip[0], moved))
+
+    cmp = np.zeros_like(time)
+    for n, delay in zip(cycles, decisions):
+        when = n * tclk + delay
+        after = time >= when - edge
+        level = VDD if np.interp(n * tclk, time, amp) > 0 else 0.0
+        ramp = np.clip((time[after] - when + edge) / (2 * edge), 0, 1)
+        cmp[after] = cmp[after][0] + (level - cmp[after][0]) * ramp
+    return {"time": time, "clkd": clkd, "clkc": clkc, "eq": eq, "amp_a": 0.5 + amp / 2, "amp_b": 0.5 - amp / 2,
+            "topp": 0.6 + top / 2, "topn": 0.6 - top / 2, "cmp": cmp}
+
+
+def test_preamp_dynamics_of_a_one_pole_preamplifier():
+    found = model_bench.preamp_dynamics(dynamics_record(), VDD)
+    assert found["preamp_gain"] == pytest.approx(26.0, rel=0.01)
+    assert found["preamp_clip_v"] == pytest.approx(0.93, rel=0.001)
+    assert found["preamp_tau_s"] == pytest.approx(4e-9, rel=0.02)
+    assert found["preamp_tau_rise_s"] == pytest.approx(4e-9, rel=0.02)
+    assert found["preamp_tau_fall_s"] == pytest.approx(4e-9, rel=0.02)
+    assert found["preamp_tau_small_s"] == pytest.approx(4e-9, rel=0.02)
+    assert found["comparator_eq_end_s"] == pytest.approx(7.8e-9, abs=0.05e-9)
+    assert found["comparator_decision_s"] == pytest.approx(3.4e-9, abs=0.05e-9)
+
+
+def test_preamp_dynamics_takes_the_slower_recovery_in_either_order():
+    first = model_bench.preamp_dynamics(dynamics_record(tau=(3e-9, 6e-9)), VDD)
+    second = model_bench.preamp_dynamics(dynamics_record(tau=(6e-9, 3e-9)), VDD)
+    assert first["preamp_tau_rise_s"] == pytest.approx(3e-9, rel=0.02)
+    assert first["preamp_tau_fall_s"] == pytest.approx(6e-9, rel=0.02)
+    assert second["preamp_tau_rise_s"] == pytest.approx(6e-9, rel=0.02)
+    assert second["preamp_tau_fall_s"] == pytest.approx(3e-9, rel=0.02)
+    assert first["preamp_tau_s"] == pytest.approx(6e-9, rel=0.02)
+    assert second["preamp_tau_s"] == pytest.approx(6e-9, rel=0.02)
+
+
+def test_preamp_dynamics_takes_the_larger_clip_in_either_order():
+    assert model_bench.preamp_dynamics(dynamics_record(clip=(0.8, 0.95)), VDD)["preamp_clip_v"] == pytest.approx(0.95)
+    assert model_bench.preamp_dynamics(dynamics_record(clip=(0.95, 0.8)), VDD)["preamp_clip_v"] == pytest.approx(0.95)
+
+
+def test_preamp_dynamics_takes_the_longest_pulse_and_decision_in_either_order():
+    for eq_end, decisions in [((9e-9,) + (7e-9,) * 5, (3e-9,) * 5 + (5e-9,)),
+                              ((7e-9,) * 5 + (9e-9,), (3e-9, 5e-9) + (3e-9,) * 4)]:
+        found = model_bench.preamp_dynamics(dynamics_record(eq_end=eq_end, decisions=decisions), VDD)
+        assert found["comparator_eq_end_s"] == pytest.approx(9e-9, abs=0.05e-9)
+        assert found["comparator_decision_s"] == pytest.approx(5e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("first, second", [("amp_a", "amp_b"), ("topp", "topn")], ids=["amp", "top"])
+def test_preamp_dynamics_fails_on_swapped_sides(first, second):
+    record = dynamics_record()
+    record[first], record[second] = record[second], record[first]
+    with pytest.raises(blocks.BenchError):
+        model_bench.preamp_dynamics(record, VDD)
+
+
+def test_preamp_dynamics_fails_on_a_wrong_decision():
+    record = dynamics_record()
+    record["cmp"] = VDD - record["cmp"]
+    with pytest.raises(blocks.BenchError):
+        model_bench.preamp_dynamics(record, VDD)
+
+
+def test_preamp_dynamics_fails_on_a_missing_column_or_a_short_record():
+    record = dynamics_record()
+    del record["eq"]
+    with pytest.raises(MeasureError):
+        model_bench.preamp_dynamics(record, VDD)
+    with pytest.raises(blocks.BenchError):
+        model_bench.preamp_dynamics(dynamics_record(end=880e-9), VDD)
+
+
+def test_preamp_dynamics_fails_on_a_gain_out_of_range():
+    with pytest.raises(blocks.BenchError):
+        model_bench.preamp_dynamics(dynamics_record(gain=2.0, clip=(0.2, 0.2)), VDD)
+
+
 def test_figures_reads_numbers_and_skips_text():
     text = "Circuit: x\noffset_v = -1.25E-04\ncin_f = 1.8e-14\nbad = nan-ish\nlabel = text\n  vin3 = 0.45\n"
     found = blocks.figures(text)
