@@ -16,16 +16,20 @@ PROGRAM = "guasar_model.vvp"
 
 GROUPS = [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for index in range(1, 9)]
 HELD_ERRORS = [f"switch_held_error_{k}" for k in range(9)]
+# a bottom plate's move to vref or ground, or to vcm from either
+MOVES = ["vref", "ground", "vcm_from_vref", "vcm_from_ground"]
+DRIVER_MOVES = [f"driver_{kind}_{move}_s" for move in MOVES for kind in ("tau", "delay")]
 NAMES = ["vdd", "vref", "temp_c", *GROUPS, "cap_p_top", "cap_n_top",
          *(f"switch_vin_{k}" for k in range(9)), *(f"switch_ron_{k}" for k in range(9)), *HELD_ERRORS,
          "switch_aperture_s", "comparator_offset_v", "comparator_noise_v",
-         "preamp_gain", "preamp_tau_s", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
-         "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "driver_delay_s",
+         "preamp_gain", "preamp_tau_s", "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s",
+         *DRIVER_MOVES,
          "sequencer_delay_s", "vcm_v", "source_ohm"]
 POSITIVE = {"vdd", "vref", *GROUPS, "cap_p_top", "cap_n_top", *(f"switch_ron_{k}" for k in range(9)),
-            "preamp_gain", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
-            "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "vcm_v", "source_ohm"}
-NOT_NEGATIVE = {"comparator_noise_v", "driver_delay_s", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s"}
+            "preamp_gain", "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s",
+            *(f"driver_tau_{move}_s" for move in MOVES), "vcm_v", "source_ohm"}
+NOT_NEGATIVE = {"comparator_noise_v", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s",
+                *(f"driver_delay_{move}_s" for move in MOVES)}
 # a held error this large is a broken switch run, not a switch
 HELD_ERROR_LIMIT_V = 0.05
 
@@ -90,7 +94,8 @@ def check_parameters(parameters, where="parameters"):
     for name in HELD_ERRORS:
         if abs(parameters[name]) > HELD_ERROR_LIMIT_V:
             raise ModelError(f"{where}: {name} = {parameters[name]} V is out of range")
-    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s"):
+    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s",
+                 *(f"driver_delay_{move}_s" for move in MOVES)):
         if parameters[name] >= CONVERSION_S / 32:
             raise ModelError(f"{where}: {name} = {parameters[name]} s is longer than half a clock period")
     vin = [parameters[f"switch_vin_{k}"] for k in range(9)]

@@ -36,7 +36,7 @@ DYNAMICS_NAMES = ["clkd", "clkc", "eq", "amp_a", "amp_b", "topp", "topn", "cmp"]
 DYNAMICS_SIGNS = [-1, 1, -1, 1, -1, 1]
 
 
-def dac_groups(setting):
+def dac_groups(setting, known):
     text, seconds = blocks.run_deck(blocks.write_deck(setting, "dac_groups"))
     found = blocks.figures(text)
     values = {}
@@ -51,7 +51,7 @@ def dac_groups(setting):
     return values, seconds
 
 
-def comparator(setting):
+def comparator(setting, known):
     text, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_offset"))
     offset, cinp, cinn = blocks.require(blocks.figures(text), ["offset_v", "cinp", "cinn"], "comparator_offset")
     if not abs(offset) < 28e-3 or not 1e-15 < cinp < 1e-12 or not 1e-15 < cinn < 1e-12:
@@ -59,7 +59,7 @@ def comparator(setting):
     return {"comparator_offset_v": offset, "comparator_cin_p": cinp, "comparator_cin_n": cinn}, seconds
 
 
-def comparator_noise(setting):
+def comparator_noise(setting, known):
     text, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_noise"))
     noise, = blocks.require(blocks.figures(text), ["noise_az_v"], "comparator_noise")
     if not 0 < noise < 0.1:
@@ -67,7 +67,7 @@ def comparator_noise(setting):
     return {"comparator_noise_v": noise}, seconds
 
 
-def switch(setting):
+def switch(setting, known):
     text, seconds = blocks.run_deck(blocks.write_deck(setting, "switch"))
     found = blocks.figures(text)
     inputs = blocks.require(found, [f"vin{index}" for index in range(SWITCH_POINTS)], "switch")
@@ -85,16 +85,18 @@ def switch(setting):
     return values, seconds
 
 
-def driver(setting):
+def driver(setting, known):
     _, seconds = blocks.run_deck(blocks.write_deck(setting, "driver"))
     columns = measure.read_wrdata(setting.folder / "driver.txt", DRIVER_NAMES)
     return driver_moves(columns, setting.vdd), seconds
 
 
 def driver_moves(columns, vdd):
-    """Time constants of the 64-unit driver's moves to each level, and the longest delay of any move. The deck's
-    selects change on falling clock edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls),
-    vcm to vref (r rises). One delay serves every move in the model, so the longest is taken."""
+    """Delay and time constant of each of the 64-unit driver's moves. The deck's selects change on falling clock
+    edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls), vcm to vref (r rises). The
+    single pole passes through the move's 50% and 99.9% points: the vcm gate slews a move from vref for several
+    ns, and a pole through the 90% point would hold the whole residue on the plates until then. A delay below
+    zero, from a move that starts faster than its tail, is taken as zero."""
     time, half = columns["time"], vdd / 2
     edges = {
         "vcm_from_vref": measure.crossings(time, columns["r"], half, rising=False),
@@ -102,20 +104,17 @@ def driver_moves(columns, vdd):
         "vcm_from_ground": measure.crossings(time, columns["g"], half, rising=False),
         "vref": measure.crossings(time, columns["r"], half, rising=True),
     }
-    moves = {}
-    for name, found in edges.items():
-        if len(found) != 1:
-            raise blocks.BenchError(f"driver: {len(found)} select edges for the move to {name}, expected 1")
-        moves[name] = settling.step_settling(time, columns["bottom"], found[0], found[0] + 0.88 * TCLK)
-    return {
-        "driver_tau_vref_s": moves["vref"][1],
-        "driver_tau_ground_s": moves["ground"][1],
-        "driver_tau_vcm_s": max(moves["vcm_from_vref"][1], moves["vcm_from_ground"][1]),
-        "driver_delay_s": max(0.0, *(delay for delay, _ in moves.values())),
-    }
+    found = {}
+    for name, edge in edges.items():
+        if len(edge) != 1:
+            raise blocks.BenchError(f"driver: {len(edge)} select edges for the move to {name}, expected 1")
+        delay, tau = settling.step_settling(time, columns["bottom"], edge[0], edge[0] + 0.88 * TCLK, near=0.5)
+        found[f"driver_tau_{name}_s"] = tau
+        found[f"driver_delay_{name}_s"] = max(0.0, delay)
+    return found
 
 
-def vcm(setting):
+def vcm(setting, known):
     _, seconds = blocks.run_deck(blocks.write_deck(setting, "vcm"))
     columns = measure.read_wrdata(setting.folder / "vcm.txt", VCM_NAMES)
     return vcm_recovery(columns, setting.vdd), seconds
@@ -135,7 +134,7 @@ def vcm_recovery(columns, vdd, window=100e-9):
     return {"vcm_v": rest, "vcm_tau_s": tau, "vcm_overshoot": overshoot}
 
 
-def switch_hold(setting):
+def switch_hold(setting, known):
     _, seconds = blocks.run_deck(blocks.write_deck(setting, "switch_hold"))
     columns = measure.read_wrdata(setting.folder / "switch_hold.txt", HOLD_NAMES)
     return held_error_and_aperture(columns, setting.vdd, setting.vref), seconds
@@ -238,20 +237,58 @@ def held_error_and_aperture(columns, vdd, vref):
     return values
 
 
-def comparator_dynamics(setting):
-    _, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_dynamics"))
+def comparator_dynamics(setting, known):
+    """The dynamics deck, its move from the saturating residue shaped as the conversion's step 2 at this corner:
+    half of it through the vcm gate from vref and half from ground, each after the routed sequencer's delay and
+    its own delay, with its own time constant, from the driver run."""
+    shape = {"$SEQUENCER_DELAY": sequencer_delay()}
+    for token, name in (("DELAY_FROM_VREF", "driver_delay_vcm_from_vref_s"), ("TAU_FROM_VREF", "driver_tau_vcm_from_vref_s"),
+                        ("DELAY_FROM_GROUND", "driver_delay_vcm_from_ground_s"),
+                        ("TAU_FROM_GROUND", "driver_tau_vcm_from_ground_s")):
+        if name not in known:
+            raise blocks.BenchError(f"comparator_dynamics: no driver run gave {name}")
+        shape[f"${token}"] = known[name]
+    replace = {key: f"{float(value):.6e}" for key, value in shape.items()}
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_dynamics", replace=replace))
     columns = measure.read_wrdata(setting.folder / "comparator_dynamics.txt", DYNAMICS_NAMES)
     return preamp_dynamics(columns, setting.vdd), seconds
 
 
+FIT_STEP_S = 0.02e-9
+
+
+def preamp_response(time, target, start, stop, tau, clip, slew):
+    """The model's preamplifier from zero at start: one pole towards target, its change limited to slew, its
+    output clipped at +-clip. Returns the times of a fine grid and amp on it."""
+    grid = np.arange(start, stop, FIT_STEP_S)
+    drive = np.interp(grid, time, target)
+    decay, limit = math.exp(-FIT_STEP_S / tau), slew * FIT_STEP_S
+    amp = np.empty_like(grid)
+    level = 0.0
+    for index, value in enumerate(drive):
+        change = (value - level) * (1 - decay)
+        level = min(clip, max(-clip, level + min(limit, max(-limit, change))))
+        amp[index] = level
+    return grid, amp
+
+
+def first_crossing(time, values, start, stop):
+    """First rising zero crossing of values between start and stop."""
+    found = measure.crossings(time, values, 0.0, rising=True)
+    found = found[(found > start) & (found < stop)]
+    return found[0] if len(found) else None
+
+
 def preamp_dynamics(columns, vdd, margin=0.5e-9):
-    """Preamplifier gain, clip level and time constants, equalisation end and decision time of the dynamics deck.
+    """Preamplifier gain, clip level, slew rate and time constants, equalisation end and decision time of the
+    dynamics deck.
 
     amp is amp_a - amp_b, read at the clk pin's rising edge just ahead of clkc. The frame's six evaluations see
-    -x, +x and -x, then +x after a step from a saturating negative residue, -x after one from a saturating
-    positive residue, and +x after a step from -x. Each recovery is fitted to the one-pole crossing time
-    tau ln((A + T) / T), where T is the level that amp settles to after the step, so that the offset sits in
-    the target as it does in the model's.
+    -x, +x and -x, then +x after a conversion's move from a saturating negative residue, -x after a step from a
+    saturating positive one, and +x after a small step from -x. The clip level and the slew rate come from the
+    positive saturation. The time constant is the one with which the model's preamplifier, given this gain, clip
+    and slew and driven by the recorded input from the end of the pulse, crosses zero when the transistors do
+    after the conversion's move; the offset enters as the difference between the settled amp and G x.
     """
     missing = [name for name in ["time"] + DYNAMICS_NAMES if name not in columns]
     if missing:
@@ -273,60 +310,84 @@ def preamp_dynamics(columns, vdd, margin=0.5e-9):
         if at(amp, edge) * sign <= 0:
             raise blocks.BenchError(f"comparator_dynamics: amp has the wrong sign at {edge * 1e9:.2f} ns")
     gain = (at(amp, edges[1]) - at(amp, edges[2])) / (residues[1] - residues[2])
+    if not 3 < gain < 300:
+        raise blocks.BenchError(f"comparator_dynamics: preamp_gain = {gain:.4g} lies outside 3 to 300")
 
-    # the step before each of the last three evaluations
-    steps = []
-    for index in range(3, len(edges)):
-        sign = DYNAMICS_SIGNS[index]
-        start, stop = pulse_ends[index - 1] + margin, edges[index] - margin
+    def saturated(index, sign):
+        pulse = pulse_ends[index - 1]
+        inside = (time > pulse - 5e-9) & (time < pulse)
+        if not np.any(inside) or np.max(top[inside] * sign) < 20 * small:
+            raise blocks.BenchError(f"comparator_dynamics: no saturating residue before the pulse's end at "
+                                    f"{pulse * 1e9:.2f} ns")
+        return pulse
+
+    def step_after(start, stop, sign):
         found = measure.crossings(time, top * sign, 0.0, rising=True)
         found = found[(found > start) & (found < stop)]
         if len(found) != 1:
-            raise blocks.BenchError(f"comparator_dynamics: {len(found)} input steps before the evaluation at "
-                                    f"{edges[index] * 1e9:.2f} ns, expected 1")
-        early, late = found[0] - 2e-9, found[0] + 2e-9
-        middle = (at(top, early) + at(top, late)) / 2
-        moment = measure.crossings(time, top * sign, middle * sign, rising=True)
-        moment = moment[(moment >= early) & (moment <= late)]
-        if not len(moment) or moment[0] < pulse_ends[index - 1] + 10e-9:
-            raise blocks.BenchError(f"comparator_dynamics: the step near {found[0] * 1e9:.2f} ns does not come well "
-                                    "after the pulse")
-        if abs(at(top, moment[0] - margin)) < (20 * small if index < 5 else 0.5 * small):
-            raise blocks.BenchError(f"comparator_dynamics: the residue before the step at {moment[0] * 1e9:.2f} ns "
-                                    "is not the one that the frame sets")
-        steps.append((moment[0], pulse_ends[index - 1], edges[index], sign))
+            raise blocks.BenchError(f"comparator_dynamics: {len(found)} input steps between {start * 1e9:.2f} and "
+                                    f"{stop * 1e9:.2f} ns, expected 1")
+        return found[0]
 
-    clip = 0.0
-    for step, pulse, _, _ in steps[:2]:
-        held = (time > pulse) & (time < step - margin)
-        clip = max(clip, float(np.max(np.abs(amp[held]))))
+    # clip level and slew rate from the positive saturation, and its deep recovery for the record
+    pulse = saturated(4, 1)
+    step = step_after(pulse + 10e-9, edges[4] - margin, -1)
+    held = (time > pulse) & (time < step - margin)
+    clip = float(np.max(amp[held]))
+    if not 0.1 < clip < vdd:
+        raise blocks.BenchError(f"comparator_dynamics: preamp_clip_v = {clip:.4g} lies outside 0.1 to {vdd:g}")
+    low = measure.crossings(time[held], amp[held], 0.2 * clip, rising=True)
+    high = measure.crossings(time[held], amp[held], 0.8 * clip, rising=True)
+    if not len(low) or not len(high) or not high[0] > low[0]:
+        raise blocks.BenchError("comparator_dynamics: amp does not rise through 20% and 80% of its clip")
+    slew = 0.6 * clip / (high[0] - low[0])
+    settled = -at(amp, edges[4])
+    crossed = first_crossing(time, -amp, step, edges[4])
+    if crossed is None or not 0 < settled < clip / 2:
+        raise blocks.BenchError(f"comparator_dynamics: the recovery at {step * 1e9:.2f} ns does not end small")
+    deep = (crossed - step) / math.log((clip + settled) / settled)
 
-    def delay(step, level, sign, stop):
-        found = measure.crossings(time, amp * sign, level * sign, rising=True)
-        found = found[(found > step) & (found < stop)]
-        if not len(found):
-            raise blocks.BenchError(f"comparator_dynamics: amp does not reach {level * 1e3:.1f} mV after the step "
-                                    f"at {step * 1e9:.2f} ns")
-        return found[0] - step
+    # the conversion's move from the negative saturation
+    pulse = saturated(3, -1)
+    edge = edges[3]
+    transistors = first_crossing(time, amp, pulse, edge)
+    if transistors is None:
+        raise blocks.BenchError(f"comparator_dynamics: amp does not cross zero after the pulse at {pulse * 1e9:.2f} ns")
+    target = gain * top - (gain * at(top, edge) - at(amp, edge))
+    if not 0 < at(amp, edge) < clip / 2:
+        raise blocks.BenchError("comparator_dynamics: the move does not end on a small residue")
 
-    # recoveries from the clip, then the small step
-    recovery = []
-    for step, _, edge, sign in steps[:2]:
-        target = at(amp, edge) * sign
-        if not 0 < target < clip / 2 or at(amp, step - margin) * sign > -clip / 2:
-            raise blocks.BenchError(f"comparator_dynamics: the recovery at {step * 1e9:.2f} ns does not start clipped "
-                                    "and end small")
-        recovery.append(delay(step, 0.0, sign, edge) / math.log((clip + target) / target))
-    step, _, edge, sign = steps[2]
-    initial, final = at(amp, step - margin), at(amp, edge)
-    if (final - initial) * sign <= 0 or max(abs(initial), abs(final)) > clip / 2:
+    def crossing(tau):
+        grid, response = preamp_response(time, target, pulse, edge, tau, clip, slew)
+        return first_crossing(grid, response, pulse, edge)
+
+    fast, slow = 0.05e-9, 30e-9
+    if crossing(fast) is None or crossing(fast) > transistors or (crossing(slow) or edge) < transistors:
+        raise blocks.BenchError("comparator_dynamics: no time constant from 0.05 to 30 ns matches the recovery")
+    for _ in range(40):
+        middle = math.sqrt(fast * slow)
+        found = crossing(middle)
+        if found is not None and found <= transistors:
+            fast = middle
+        else:
+            slow = middle
+    tau = math.sqrt(fast * slow)
+
+    # small-signal step
+    step = step_after(pulse_ends[4] + 10e-9, edges[5] - margin, 1)
+    initial, final = at(amp, step - margin), at(amp, edges[5])
+    if (final - initial) <= 0 or max(abs(initial), abs(final)) > clip / 2:
         raise blocks.BenchError("comparator_dynamics: the last step is not a small-signal step")
-    settling = delay(step, initial + 0.9 * (final - initial), sign, edge) / math.log(10)
+    found = measure.crossings(time, amp, initial + 0.9 * (final - initial), rising=True)
+    found = found[(found > step) & (found < edges[5])]
+    if not len(found):
+        raise blocks.BenchError(f"comparator_dynamics: amp does not settle after the step at {step * 1e9:.2f} ns")
+    small_tau = (found[0] - step) / math.log(10)
 
-    values = {"preamp_gain": gain, "preamp_clip_v": clip, "preamp_tau_s": max(recovery), "preamp_tau_rise_s": recovery[0],
-              "preamp_tau_fall_s": recovery[1], "preamp_tau_small_s": settling, "comparator_eq_end_s": eq_end,
+    values = {"preamp_gain": gain, "preamp_clip_v": clip, "preamp_slew_v_s": slew, "preamp_tau_s": tau,
+              "preamp_tau_deep_s": deep, "preamp_tau_small_s": small_tau, "comparator_eq_end_s": eq_end,
               "comparator_decision_s": decision}
-    ranges = {"preamp_gain": (3, 300), "preamp_clip_v": (0.1, vdd), "preamp_tau_s": (0.1e-9, 30e-9),
+    ranges = {"preamp_slew_v_s": (1e7, 1e11), "preamp_tau_s": (0.1e-9, 30e-9), "preamp_tau_deep_s": (0.1e-9, 30e-9),
               "preamp_tau_small_s": (0.1e-9, 30e-9), "comparator_eq_end_s": (1e-9, 20e-9),
               "comparator_decision_s": (0.1e-9, 20e-9)}
     for name, (low, high) in ranges.items():
@@ -382,16 +443,17 @@ def dynamics_decisions(columns, half, edges):
     return longest
 
 
+# the comparator's dynamics run takes its move from the driver run
 RUNS = [("dac_groups", dac_groups), ("comparator_offset", comparator), ("comparator_noise", comparator_noise),
-        ("comparator_dynamics", comparator_dynamics), ("switch", switch), ("switch_hold", switch_hold),
-        ("driver", driver), ("vcm", vcm)]
+        ("switch", switch), ("switch_hold", switch_hold), ("driver", driver), ("comparator_dynamics", comparator_dynamics),
+        ("vcm", vcm)]
 
 
 def block_runs(setting):
-    """Every block run's results in one dict, and each run's CPU seconds."""
+    """Every block run's results in one dict, and each run's CPU seconds. A run sees what the runs before it found."""
     values, times = {}, {}
     for name, run in RUNS:
-        found, seconds = run(setting)
+        found, seconds = run(setting, values)
         values.update(found)
         times[name] = seconds
     return values, times
@@ -439,7 +501,7 @@ def write_parameters(path, values, setting):
         f"# block runs at {setting.corner}, {sample}: extracted dac_array, schematics of the other blocks",
         "# cap_*_top: array top plate to avss, switch output side when off, comparator input, 4 fF estimated wire",
         "# comparator_noise_v: an estimate from .noise, with the auto-zero sample",
-        "# driver_*: 64-unit group through its driver, single pole fitted to the 90% and 99.9% points of each move",
+        "# driver_*: 64-unit group through its driver, single pole through the 50% and 99.9% points of each move",
         "# preamp_*, comparator_eq_end_s and comparator_decision_s: comparator dynamics run, clock at the sequencer's clk pin",
         "# switch_held_error_*, switch_aperture_s: sampling switch on the side's capacitance, aperture from the smp port",
         "# sequencer_delay_s: routed sequencer at the slow corner, every corner, as in the transistor decks",
@@ -479,17 +541,15 @@ def block_figures(values, setting):
         "switch_lag_ns": values["switch_lag_s"] * 1e9,
         "switch_side_pf": values["switch_side_f"] * 1e12,
         "switch_ron_mid_ohm": values["switch_ron_mid"],
-        "driver_tau_vref_ns": values["driver_tau_vref_s"] * 1e9,
-        "driver_tau_ground_ns": values["driver_tau_ground_s"] * 1e9,
-        "driver_tau_vcm_ns": values["driver_tau_vcm_s"] * 1e9,
-        "driver_delay_ns": values["driver_delay_s"] * 1e9,
+        **{f"driver_{kind}_{move}_ns": values[f"driver_{kind}_{move}_s"] * 1e9
+           for move in model.MOVES for kind in ("tau", "delay")},
         "vcm_error_mv": (values["vcm_v"] - setting.vref / 2) * 1e3,
         "vcm_tau_ns": values["vcm_tau_s"] * 1e9,
         "vcm_overshoot_pct": values["vcm_overshoot"] * 100,
         "preamp_gain": values["preamp_gain"],
         "preamp_tau_ns": values["preamp_tau_s"] * 1e9,
-        "preamp_tau_rise_ns": values["preamp_tau_rise_s"] * 1e9,
-        "preamp_tau_fall_ns": values["preamp_tau_fall_s"] * 1e9,
+        "preamp_tau_deep_ns": values["preamp_tau_deep_s"] * 1e9,
+        "preamp_slew_v_ns": values["preamp_slew_v_s"] * 1e-9,
         "preamp_tau_small_ns": values["preamp_tau_small_s"] * 1e9,
         "preamp_clip_mv": values["preamp_clip_v"] * 1e3,
         "comparator_eq_end_ns": values["comparator_eq_end_s"] * 1e9,

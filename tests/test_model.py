@@ -152,7 +152,7 @@ def test_nominal_parameters_read():
 
 @pytest.mark.parametrize("change", [
     pytest.param(lambda lines: [line for line in lines if not line.startswith("cap_n_l3 ")], id="missing"),
-    pytest.param(lambda lines: lines + ["driver_delay_s = 0.5e-9"], id="duplicate"),
+    pytest.param(lambda lines: lines + ["driver_delay_vref_s = 0.5e-9"], id="duplicate"),
     pytest.param(lambda lines: [line.replace("= 275e-6", "= 275u") for line in lines], id="not a number"),
     pytest.param(lambda lines: [line.replace("vcm_v = 0.6", "vcm_v 0.6") for line in lines], id="no equals sign"),
     pytest.param(lambda lines: lines + ["cap_p_h9 = 1e-13"], id="unknown"),

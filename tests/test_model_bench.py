@@ -19,9 +19,10 @@ PARAMETER_NAMES = (["vdd", "vref", "temp_c"]
                    + [f"switch_vin_{index}" for index in range(9)] + [f"switch_ron_{index}" for index in range(9)]
                    + [f"switch_held_error_{index}" for index in range(9)]
                    + ["switch_aperture_s", "comparator_offset_v", "comparator_noise_v", "preamp_gain", "preamp_tau_s",
-                      "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s", "driver_tau_vref_s",
-                      "driver_tau_ground_s", "driver_tau_vcm_s", "driver_delay_s", "sequencer_delay_s", "vcm_v",
-                      "source_ohm"])
+                      "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s"]
+                   + [f"driver_{kind}_{move}_s" for move in ("vref", "ground", "vcm_from_vref", "vcm_from_ground")
+                      for kind in ("tau", "delay")]
+                   + ["sequencer_delay_s", "vcm_v", "source_ohm"])
 
 
 @pytest.fixture(autouse=True)
@@ -78,25 +79,21 @@ def driver_record(taus, delays=(1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9)):
 
 def test_driver_moves_are_told_apart():
     found = model_bench.driver_moves(driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9]), VDD)
-    assert found["driver_tau_vref_s"] == pytest.approx(1.65e-9, rel=0.01)
+    assert found["driver_tau_vcm_from_vref_s"] == pytest.approx(1.5e-9, rel=0.01)
     assert found["driver_tau_ground_s"] == pytest.approx(2.1e-9, rel=0.01)
-    assert found["driver_tau_vcm_s"] == pytest.approx(1.7e-9, rel=0.01)
-    assert found["driver_delay_s"] == pytest.approx(1.3e-9, rel=0.02)
+    assert found["driver_tau_vcm_from_ground_s"] == pytest.approx(1.7e-9, rel=0.01)
+    assert found["driver_tau_vref_s"] == pytest.approx(1.65e-9, rel=0.01)
+    assert found["driver_delay_vcm_from_vref_s"] == pytest.approx(1.0e-9, rel=0.02)
+    assert found["driver_delay_ground_s"] == pytest.approx(1.1e-9, rel=0.02)
+    assert found["driver_delay_vcm_from_ground_s"] == pytest.approx(1.2e-9, rel=0.02)
+    assert found["driver_delay_vref_s"] == pytest.approx(1.3e-9, rel=0.02)
 
 
-def test_driver_vcm_takes_the_slower_move_in_either_order():
-    first = model_bench.driver_moves(driver_record([2.4e-9, 2.0e-9, 1.2e-9, 1.6e-9]), VDD)
-    second = model_bench.driver_moves(driver_record([1.2e-9, 2.0e-9, 2.4e-9, 1.6e-9]), VDD)
-    assert first["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
-    assert second["driver_tau_vcm_s"] == pytest.approx(2.4e-9, rel=0.01)
-
-
-def test_driver_delay_is_the_longest_in_either_order():
-    taus = [1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9]
-    first = model_bench.driver_moves(driver_record(taus, delays=(3e-9, 1e-9, 1e-9, 1e-9)), VDD)
-    second = model_bench.driver_moves(driver_record(taus, delays=(1e-9, 1e-9, 1e-9, 3e-9)), VDD)
-    assert first["driver_delay_s"] == pytest.approx(3e-9, rel=0.02)
-    assert second["driver_delay_s"] == pytest.approx(3e-9, rel=0.02)
+def test_driver_delay_below_zero_is_taken_as_zero():
+    found = model_bench.driver_moves(driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9],
+                                                   delays=(1e-9, 1e-9, -0.05e-9, 1e-9)), VDD)
+    assert found["driver_delay_vcm_from_ground_s"] == 0.0
+    assert found["driver_delay_vref_s"] == pytest.approx(1e-9, rel=0.02)
 
 
 def test_driver_fails_on_a_missing_edge():
@@ -142,10 +139,10 @@ def test_vcm_recovery_fails_when_vcm_drifts_before_the_kick():
         model_bench.vcm_recovery(record, VDD)
 
 
-def dynamics_record(gain=26.0, clip=(0.93, 0.93), tau=(4e-9, 4e-9), eq_end=(7.8e-9,) * 6,
-                    decisions=(3.4e-9,) * 6, offset=0.3e-3, end=930e-9):
-    """The dynamics deck's frame around a one-pole preamplifier clipped at -clip[0] and +clip[1], whose time
-    constant is tau[1] while it recovers from the positive clip and tau[0] otherwise."""
+def dynamics_record(gain=26.0, clip=0.93, slew=0.4e9, tau=4e-9, eq_end=(7.8e-9,) * 6, decisions=(3.4e-9,) * 6,
+                    offset=0.3e-3, end=930e-9):
+    """The dynamics deck's frame around a one-pole preamplifier of the given gain, clip, slew rate and time
+    constant, reset while each equalisation pulse lasts."""
     tclk, duty, edge = 62.5e-9, 0.55, 0.1e-9
     time = np.arange(0, end, 0.02e-9)
     x, large = 2 * 2.34e-3, 256 * 2.34e-3
@@ -163,25 +160,27 @@ def dynamics_record(gain=26.0, clip=(0.93, 0.93), tau=(4e-9, 4e-9), eq_end=(7.8e
     clkd = pulses([(n * tclk, (n + duty) * tclk) for n in range(15)])
     clkc = pulses([(n * tclk + 0.15e-9, (n + duty) * tclk + 0.15e-9) for n in cycles])
     eq = pulses([((n + duty) * tclk + 0.3e-9, (n + duty) * tclk + width) for n, width in zip(cycles, eq_end)])
+    start, stop = (8 + duty) * tclk + 8e-9, (10 + duty) * tclk + 3e-9
     levels = [(5 * tclk + 5e-9, -x), ((6 + duty) * tclk + 3e-9, x), ((7 + duty) * tclk + 3e-9, -x),
-              ((8 + duty) * tclk + 3e-9, -large), ((8 + duty) * tclk + 40e-9, x), ((10 + duty) * tclk + 3e-9, large),
-              ((10 + duty) * tclk + 40e-9, -x), ((12 + duty) * tclk + 40e-9, x)]
+              ((8 + duty) * tclk + 3e-9, -large), (stop, large), ((10 + duty) * tclk + 40e-9, -x),
+              ((12 + duty) * tclk + 40e-9, x)]
     points, level = [(0, 0.0)], 0.0
     for when, value in levels:
         points += [(when, level), (when + edge, value)]
         level = value
     top = pwl(points + [(end, level)])
+    moving = (time > start) & (time < stop)
+    top[moving] += (large + x) * (1 - np.exp(-(time[moving] - start) / 2e-9))
 
     amp = np.zeros_like(time)
-    falling = ((10 + duty) * tclk, 12 * tclk)
     step = time[1] - time[0]
     for index in range(1, len(time)):
         if eq[index] > VDD / 2:
             continue
-        pole = tau[1] if falling[0] < time[index] < falling[1] else tau[0]
         target = gain * (top[index] - offset)
-        moved = target + (amp[index - 1] - target) * math.exp(-step / pole)
-        amp[index] = min(clip[1], max(-clip[0], moved))
+        change = (target - amp[index - 1]) * (1 - math.exp(-step / tau))
+        change = min(slew * step, max(-slew * step, change))
+        amp[index] = min(clip, max(-clip, amp[index - 1] + change))
 
     cmp = np.zeros_like(time)
     for n, delay in zip(cycles, decisions):
@@ -198,28 +197,22 @@ def test_preamp_dynamics_of_a_one_pole_preamplifier():
     found = model_bench.preamp_dynamics(dynamics_record(), VDD)
     assert found["preamp_gain"] == pytest.approx(26.0, rel=0.01)
     assert found["preamp_clip_v"] == pytest.approx(0.93, rel=0.001)
+    assert found["preamp_slew_v_s"] == pytest.approx(0.4e9, rel=0.03)
     assert found["preamp_tau_s"] == pytest.approx(4e-9, rel=0.02)
-    assert found["preamp_tau_rise_s"] == pytest.approx(4e-9, rel=0.02)
-    assert found["preamp_tau_fall_s"] == pytest.approx(4e-9, rel=0.02)
     assert found["preamp_tau_small_s"] == pytest.approx(4e-9, rel=0.02)
     assert found["comparator_eq_end_s"] == pytest.approx(7.8e-9, abs=0.05e-9)
     assert found["comparator_decision_s"] == pytest.approx(3.4e-9, abs=0.05e-9)
 
 
-def test_preamp_dynamics_takes_the_slower_recovery_in_either_order():
-    first = model_bench.preamp_dynamics(dynamics_record(tau=(3e-9, 6e-9)), VDD)
-    second = model_bench.preamp_dynamics(dynamics_record(tau=(6e-9, 3e-9)), VDD)
-    assert first["preamp_tau_rise_s"] == pytest.approx(3e-9, rel=0.02)
-    assert first["preamp_tau_fall_s"] == pytest.approx(6e-9, rel=0.02)
-    assert second["preamp_tau_rise_s"] == pytest.approx(6e-9, rel=0.02)
-    assert second["preamp_tau_fall_s"] == pytest.approx(3e-9, rel=0.02)
-    assert first["preamp_tau_s"] == pytest.approx(6e-9, rel=0.02)
-    assert second["preamp_tau_s"] == pytest.approx(6e-9, rel=0.02)
+@pytest.mark.parametrize("tau", [2e-9, 8e-9])
+def test_preamp_time_constant_is_fitted_on_the_move(tau):
+    found = model_bench.preamp_dynamics(dynamics_record(tau=tau), VDD)
+    assert found["preamp_tau_s"] == pytest.approx(tau, rel=0.02)
 
 
-def test_preamp_dynamics_takes_the_larger_clip_in_either_order():
-    assert model_bench.preamp_dynamics(dynamics_record(clip=(0.8, 0.95)), VDD)["preamp_clip_v"] == pytest.approx(0.95)
-    assert model_bench.preamp_dynamics(dynamics_record(clip=(0.95, 0.8)), VDD)["preamp_clip_v"] == pytest.approx(0.95)
+def test_preamp_deep_recovery_without_slew_is_the_one_pole_crossing():
+    found = model_bench.preamp_dynamics(dynamics_record(slew=1e12), VDD)
+    assert found["preamp_tau_deep_s"] == pytest.approx(4e-9, rel=0.02)
 
 
 def test_preamp_dynamics_takes_the_longest_pulse_and_decision_in_either_order():
@@ -256,7 +249,7 @@ def test_preamp_dynamics_fails_on_a_missing_column_or_a_short_record():
 
 def test_preamp_dynamics_fails_on_a_gain_out_of_range():
     with pytest.raises(blocks.BenchError):
-        model_bench.preamp_dynamics(dynamics_record(gain=2.0, clip=(0.2, 0.2)), VDD)
+        model_bench.preamp_dynamics(dynamics_record(gain=2.0, clip=0.2), VDD)
 
 
 def test_figures_reads_numbers_and_skips_text():
@@ -296,13 +289,16 @@ def block_values():
                    "comparator_cin_p": 19e-15, "comparator_cin_n": 20e-15})
     values.update({f"switch_vin_{index}": index * 0.15 for index in range(9)})
     values.update({f"switch_ron_{index}": 35 + index for index in range(9)})
-    values.update({"comparator_offset_v": -2e-4, "comparator_noise_v": 2.7e-4, "driver_tau_vref_s": 1.6e-9,
-                   "driver_tau_ground_s": 2.1e-9, "driver_tau_vcm_s": 1.6e-9, "driver_delay_s": 2.2e-9,
-                   "vcm_v": 0.6003, "vcm_tau_s": 53e-9, "vcm_overshoot": 0.13})
+    values.update({"comparator_offset_v": -2e-4, "comparator_noise_v": 2.7e-4, "vcm_v": 0.6003, "vcm_tau_s": 53e-9,
+                   "vcm_overshoot": 0.13})
+    values.update({f"driver_tau_{move}_s": tau for move, tau in
+                   [("vref", 1.1e-9), ("ground", 2.1e-9), ("vcm_from_vref", 1.6e-9), ("vcm_from_ground", 1.55e-9)]})
+    values.update({f"driver_delay_{move}_s": delay for move, delay in
+                   [("vref", 1.2e-9), ("ground", 1.6e-9), ("vcm_from_vref", 2.2e-9), ("vcm_from_ground", 0.2e-9)]})
     values.update({f"switch_held_error_{index}": (index - 4) * 1e-5 for index in range(9)})
     values.update({"switch_aperture_s": 0.6e-9, "preamp_gain": 30.0, "preamp_tau_s": 3e-9, "preamp_clip_v": 0.9,
-                   "comparator_eq_end_s": 8e-9, "comparator_decision_s": 5e-9, "preamp_tau_rise_s": 3e-9,
-                   "preamp_tau_fall_s": 2.9e-9, "preamp_tau_small_s": 2.5e-9})
+                   "comparator_eq_end_s": 8e-9, "comparator_decision_s": 5e-9, "preamp_slew_v_s": 0.4e9,
+                   "preamp_tau_deep_s": 4.7e-9, "preamp_tau_small_s": 2.5e-9})
     values.update({"switch_t_eff_s": -8e-9, "switch_lag_s": 8.6e-9, "switch_side_f": 36e-12, "switch_ron_mid": 38.7})
     return values
 
@@ -348,7 +344,7 @@ def test_routed_delay_file_must_exist(tmp_path):
 
 def test_parameter_file_fails_on_a_missing_block_value(tmp_path):
     values = block_values()
-    del values["driver_delay_s"]
+    del values["driver_delay_vref_s"]
     with pytest.raises(blocks.BenchError):
         model_bench.write_parameters(tmp_path / "parameters.txt", values, setting(tmp_path))
 

@@ -31,6 +31,12 @@ def parameters(**changes):
     return found
 
 
+def drivers(delay, tau):
+    """Every move of the bottom plates with one delay and time constant."""
+    return {f"driver_{kind}_{move}_s": value for move in model.MOVES
+            for kind, value in (("delay", delay), ("tau", tau))}
+
+
 def tone(values, folder, noise, samples=SAMPLES, cycles=CYCLES, amplitude_v=AMPLITUDE_V):
     frequency = cycles / (samples * CONVERSION_S)
     return model.run_tone(values, samples, amplitude_v, frequency, PHASE_RAD, folder, release_s=313e-9,
@@ -82,8 +88,8 @@ def test_move_after_the_pulse_costs_what_the_pole_predicts(tmp_path):
     # pulse ends. The preamplifier, reset to zero by the pulse, then carries the old residue at the next edge
     # in the ratio memory to the new one.
     tau, eq_end, move, low = 10e-9, 5e-9, 7.12e-9, 28.125e-9
-    values = parameters(preamp_tau_s=tau, preamp_clip_v=100.0, comparator_eq_end_s=eq_end, driver_delay_s=3.32e-9,
-                        driver_tau_vref_s=0.01e-9, driver_tau_ground_s=0.01e-9, driver_tau_vcm_s=0.01e-9)
+    values = parameters(preamp_tau_s=tau, preamp_clip_v=100.0, preamp_slew_v_s=1e15, comparator_eq_end_s=eq_end,
+                        **drivers(3.32e-9, 0.01e-9))
     first, second = move - eq_end, low - move
     memory = (1 - math.exp(-first / tau)) * math.exp(-second / tau) / (1 - math.exp(-second / tau))
     found = tone(values, tmp_path, noise=False)
@@ -101,7 +107,7 @@ def test_move_inside_the_pulse_leaves_the_codes_alone(tmp_path):
     memoryless = tone(parameters(comparator_eq_end_s=20e-9, preamp_tau_s=0.0), tmp_path / "memoryless", noise=False)
     found = tone(parameters(**slow), tmp_path / "slow", noise=False)
     assert np.array_equal(found.codes, memoryless.codes)
-    late = tone(parameters(**slow, driver_delay_s=18e-9), tmp_path / "late", noise=False)
+    late = tone(parameters(**slow, **drivers(18e-9, 1e-9)), tmp_path / "late", noise=False)
     assert sndr(late) < sndr(found) - 3
 
 

@@ -185,12 +185,26 @@ module guasar_model (
     return sum;
   endfunction
 
-  // a new select for group i: its plate floats through the break-before-make
-  // delay and then settles towards the new level
-  task move_group(input int i, input real level_v, input real settling_ns, input real now);
+  // A new select for group i: its plate floats through the break-before-make delay and then settles towards
+  // the new level. Delay and time constant belong to the move, because the vcm gate starts a move from vref
+  // several ns later than one from ground at the slow corner.
+  task move_group(input int i, input real level_v, input real now);
     int side, slot;
-    real from_v;
+    real from_v, delay_ns, settling_ns;
     side = i / 16;
+    if (level_v == VREF) begin
+      delay_ns = DRIVER_DELAY_VREF_S * 1e9;
+      settling_ns = DRIVER_TAU_VREF_S * 1e9;
+    end else if (level_v == 0.0) begin
+      delay_ns = DRIVER_DELAY_GROUND_S * 1e9;
+      settling_ns = DRIVER_TAU_GROUND_S * 1e9;
+    end else if (target_v[i] == VREF) begin
+      delay_ns = DRIVER_DELAY_VCM_FROM_VREF_S * 1e9;
+      settling_ns = DRIVER_TAU_VCM_FROM_VREF_S * 1e9;
+    end else begin
+      delay_ns = DRIVER_DELAY_VCM_FROM_GROUND_S * 1e9;
+      settling_ns = DRIVER_TAU_VCM_FROM_GROUND_S * 1e9;
+    end
     from_v = bottom(i, now);
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
       if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
@@ -199,7 +213,7 @@ module guasar_model (
 
     start_v[i] = from_v;
     target_v[i] = level_v;
-    move_ns[i] = now + DRIVER_DELAY_S * 1e9;
+    move_ns[i] = now + delay_ns;
     tau_ns[i] = settling_ns;
 
     slot = -1;
@@ -341,18 +355,11 @@ module guasar_model (
       tracking = 1'b0;
     end
 
-  // bottom-plate drivers: break-before-make delay, then first-order settling
-  // to vref, ground or vcm
+  // bottom-plate drivers: vref, ground or vcm
   function real level(input logic r, input logic g);
     if (r) return VREF;
     if (g) return 0.0;
     return VCM_V;
-  endfunction
-
-  function real settling_ns(input logic r, input logic g);
-    if (r) return DRIVER_TAU_VREF_S * 1e9;
-    if (g) return DRIVER_TAU_GROUND_S * 1e9;
-    return DRIVER_TAU_VCM_S * 1e9;
   endfunction
 
   wire [31:0] r_all = {r_n_l, r_n_h, r_p_l, r_p_h};
@@ -375,7 +382,7 @@ module guasar_model (
       for (int i = 0; i < 32; i++) begin
         if (!changed[i]) continue;
         new_v = level(r_all[i], g_all[i]);
-        if (new_v != target_v[i]) move_group(i, new_v, settling_ns(r_all[i], g_all[i]), now);
+        if (new_v != target_v[i]) move_group(i, new_v, now);
       end
       if (tracking)
         for (int side = 0; side < 2; side++) coupled_v[side] = coupled(side, now);
@@ -399,6 +406,15 @@ module guasar_model (
   function real clipped(input real value);
     if (value > PREAMP_CLIP_V) return PREAMP_CLIP_V;
     if (value < -PREAMP_CLIP_V) return -PREAMP_CLIP_V;
+    return value;
+  endfunction
+
+  // the stages' tail currents limit how fast amp can move
+  function real slewed(input real value, input real step_ns);
+    real limit;
+    limit = PREAMP_SLEW_V_S * 1e-9 * step_ns;
+    if (value > amp + limit) return amp + limit;
+    if (value < amp - limit) return amp - limit;
     return value;
   endfunction
 
@@ -433,13 +449,13 @@ module guasar_model (
         step = next - amp_ns;
         end_target = preamp_target(next);
         lag = (end_target - begin_target) / step * TAU_NS;
-        amp = clipped(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS));
+        amp = clipped(slewed(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS), step));
         begin_target = end_target;
         amp_ns = next;
       end
       if (amp_ns < t_ns) begin
         end_target = preamp_target(t_ns);
-        amp = clipped(end_target + (amp - end_target) * $exp(-(t_ns - amp_ns) / TAU_NS));
+        amp = clipped(slewed(end_target + (amp - end_target) * $exp(-(t_ns - amp_ns) / TAU_NS), t_ns - amp_ns));
       end
     end
     amp_ns = t_ns;
