@@ -28,9 +28,11 @@ After the hold each top plate floats, and its voltage follows from charge conser
 
 where Q is fixed at the hold and V_i is the bottom plate of group i. A bottom plate sits at vref when its r
 select is 1, at ground when its g select is 1 and at vcm_v when both are 0. Both at 1 is an error that stops the
-run. After a select changes, the plate floats for driver_delay_s and then settles first-order with the time
-constant of its new level (driver_tau_vref_s, driver_tau_ground_s or driver_tau_vcm_s), so that whatever has not
-settled at a comparator edge is in the decision. The same equations hold while tracking, so the bottom plates'
+run. After a select changes, the plate floats for the move's delay and then settles first-order with the move's
+time constant. A move to vref, a move to ground, and moves to vcm from vref and from ground each have their own
+pair (driver_delay_vref_s and driver_tau_vref_s, and so on), because the vcm gate slews a move from vref for
+several ns at the slow corner while a move from ground starts at once. Whatever has not settled at a comparator
+edge is in the decision. The same equations hold while tracking, so the bottom plates'
 return to their sampling levels kicks the top plates as it does in the macro.
 
 The comparator is a preamplifier of one pole ahead of the latch. Its output amp, the differential voltage at the
@@ -38,9 +40,10 @@ latch's inputs, follows
 
     amp(t + h) = amp(t) + (G (V_topp - V_topn - comparator_offset_v) - amp(t)) (1 - exp(-h / tau)),  clipped at +-A
 
-with G = preamp_gain, tau = preamp_tau_s and A = preamp_clip_v. The input is integrated in steps of 2 ns, each
-solved exactly for an input that is linear over the step, until the bottom-plate moves in flight have decayed by
-exp(-12), and in one step after that. amp is held at zero while az is high and while the equalisation pulse lasts,
+with G = preamp_gain, tau = preamp_tau_s and A = preamp_clip_v, and no step moves amp by more than
+preamp_slew_v_s times its length, because the stages' tail currents limit how fast their outputs swing. The input
+is integrated in steps of 2 ns, each solved exactly for an input that is linear over the step, until the
+bottom-plate moves in flight have decayed by exp(-12), and in one step after that. amp is held at zero while az is high and while the equalisation pulse lasts,
 from each falling edge of clk AND cmpen to comparator_eq_end_s after the clock's falling edge; while iso is low the
 preamplifier sees no input. A zero time constant makes the comparator memoryless. The latch evaluates on each
 rising edge of clk AND cmpen, as clkc does in the macro, and decides on the sign of
@@ -55,8 +58,18 @@ run repeats exactly for a given seed.
 A pulse that outlasts the move leaves no memory: the preamplifier starts from zero on the new residue, and its
 sign is right at the edge whatever tau is. A move that is still under way when the pulse ends drives amp towards
 the old residue first, where it clips, and amp must then swing back through zero before the edge. That is the
-comparator's memory in the model, and it is set by the block run's G, tau, A and pulse end at the same corner and
-sample.
+comparator's memory in the model, and it is set by the block run's G, tau, A, slew rate and pulse end at the same
+corner and sample.
+
+The comparator's block run (benches/model/comparator_dynamics.sp) drives ideal bottom plates of 34 pF a side
+through one frame with the clock 55% high. G comes from two settled decisions at plus and minus 2 LSB, A is the
+largest amp held on a residue of 256 LSB, and the slew rate is amp's mean slope from 20% to 80% of A as it
+saturates after the pulse. tau is fitted on the conversion's own step 2: the residue of -256 LSB leaves, half as
+the driver run's move to vcm from vref and half as its move from ground, each after the routed sequencer's delay
+and the move's delay, towards +2 LSB. tau is the time constant with which the equation above, driven by the
+recorded top-plate difference from the end of the pulse with this G, A and slew rate, crosses zero when the
+transistors' amp does. The small-signal time constant of a 4 LSB step and the recovery from a held clip are
+printed beside it for reference (preamp_tau_small_ns, preamp_tau_deep_ns).
 
 vcm is held at vcm_v, and its recovery after a kick is not modelled. At each step one side's group leaves vref for
 vcm while the other side's matching group leaves ground for vcm, so the charges that vcm delivers cancel when vcm
@@ -92,10 +105,12 @@ switch_aperture_s                        smp falling at the sequencer's port to 
 comparator_offset_v                      input offset, positive when topp must exceed topn to read 1
 comparator_noise_v                       input-referred rms noise, an estimate from .noise
 preamp_gain, preamp_tau_s, preamp_clip_v gain, time constant and output clip of the preamplifier
+preamp_slew_v_s                          largest rate of change of the preamplifier's output
 comparator_eq_end_s                      clk's falling edge to the end of the equalisation pulse
 comparator_decision_s                    clk's rising edge to the result at the sequencer's cmp pin
-driver_tau_vref_s, _ground_s, _vcm_s     bottom-plate settling time constant by target level
-driver_delay_s                           select edge to the start of the bottom-plate move
+driver_tau_{vref,ground}_s               time constant of a move to vref or to ground
+driver_tau_vcm_from_{vref,ground}_s      time constant of a move to vcm, from vref or from ground
+driver_delay_..._s                       select edge to the start of the same move
 sequencer_delay_s                        clk to every sequencer output, routed, slow corner
 vcm_v                                    vcm at rest
 source_ohm                               input source resistance of each side

@@ -18,7 +18,10 @@ GROUPS = [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for inde
 HELD_ERRORS = [f"switch_held_error_{k}" for k in range(9)]
 # a bottom plate's move to vref or ground, or to vcm from either
 MOVES = ["vref", "ground", "vcm_from_vref", "vcm_from_ground"]
-DRIVER_MOVES = [f"driver_{kind}_{move}_s" for move in MOVES for kind in ("tau", "delay")]
+DRIVER_MOVES = [name for move in MOVES
+                for name in (f"driver_tau_{move}_s", f"driver_delay_{move}_s", f"driver_tail_{move}")]
+# a move's tail may start above its step (a slow start) or below zero (an overshoot), within these bounds
+TAIL_LIMITS = (-1.0, 3.0)
 NAMES = ["vdd", "vref", "temp_c", *GROUPS, "cap_p_top", "cap_n_top",
          *(f"switch_vin_{k}" for k in range(9)), *(f"switch_ron_{k}" for k in range(9)), *HELD_ERRORS,
          "switch_aperture_s", "comparator_offset_v", "comparator_noise_v",
@@ -91,6 +94,9 @@ def check_parameters(parameters, where="parameters"):
     for name in sorted(NOT_NEGATIVE):
         if parameters[name] < 0:
             raise ModelError(f"{where}: {name} = {parameters[name]} is negative")
+    for move in MOVES:
+        if not TAIL_LIMITS[0] <= parameters[f"driver_tail_{move}"] <= TAIL_LIMITS[1]:
+            raise ModelError(f"{where}: driver_tail_{move} = {parameters[f'driver_tail_{move}']} is out of range")
     for name in HELD_ERRORS:
         if abs(parameters[name]) > HELD_ERROR_LIMIT_V:
             raise ModelError(f"{where}: {name} = {parameters[name]} V is out of range")

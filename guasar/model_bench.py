@@ -7,8 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-
-import numpy as np
+from scipy import optimize
 
 from guasar import blocks, linearity, measure, model, record, settling, spectrum
 
@@ -23,7 +22,7 @@ SOURCE_OHM = 200
 TOP_WIRE_F = 4e-15
 DELAY_FILE = blocks.ROOT / "build" / "flow" / "sequencer_delay.spice"
 TCLK = 62.5e-9
-DRIVER_NAMES = ["r", "g", "bottom", "top", "vref"]
+DRIVER_NAMES = ["r", "g", "top", "high", "low"]
 VCM_NAMES = ["vcm", "g", "bottom", "vref"]
 HOLD_NAMES = ["port", "source", "top", "current", "inject"]
 HOLD_READ = (20e-9, 30e-9)
@@ -92,26 +91,85 @@ def driver(setting, known):
 
 
 def driver_moves(columns, vdd):
-    """Delay and time constant of each of the 64-unit driver's moves. The deck's selects change on falling clock
-    edges: vref to vcm (r falls), vcm to ground (g rises), ground to vcm (g falls), vcm to vref (r rises). The
-    single pole passes through the move's 50% and 99.9% points: the vcm gate slews a move from vref for several
-    ns, and a pole through the 90% point would hold the whole residue on the plates until then. A delay below
-    zero, from a move that starts faster than its tail, is taken as zero."""
+    """Delay, tail and time constant of each kind of move, from the top plate of an array whose sixteen drivers
+    move half of it at once, as a conversion's step 2 does. The deck's selects change on falling clock edges: the
+    high half from vref to vcm (r falls) and back (r rises), then the low half from ground to vcm (g falls) and
+    back (g rises). The plates that do not move are kicked with the top plate and pulled back by their own
+    drivers, so the top plate steps most of the way at once and then settles with an overshoot or a slow tail.
+    Each move is fitted by least squares over its window as a step of all but a tail, after a delay, and the tail
+    decaying with one time constant."""
     time, half = columns["time"], vdd / 2
     edges = {
         "vcm_from_vref": measure.crossings(time, columns["r"], half, rising=False),
-        "ground": measure.crossings(time, columns["g"], half, rising=True),
-        "vcm_from_ground": measure.crossings(time, columns["g"], half, rising=False),
         "vref": measure.crossings(time, columns["r"], half, rising=True),
+        "vcm_from_ground": measure.crossings(time, columns["g"], half, rising=False),
+        "ground": measure.crossings(time, columns["g"], half, rising=True),
     }
     found = {}
     for name, edge in edges.items():
         if len(edge) != 1:
             raise blocks.BenchError(f"driver: {len(edge)} select edges for the move to {name}, expected 1")
-        delay, tau = settling.step_settling(time, columns["bottom"], edge[0], edge[0] + 0.88 * TCLK, near=0.5)
+        delay, tail, tau = move_fit(time, columns["top"], edge[0], edge[0] + 0.88 * TCLK, name)
         found[f"driver_tau_{name}_s"] = tau
-        found[f"driver_delay_{name}_s"] = max(0.0, delay)
+        found[f"driver_delay_{name}_s"] = delay
+        found[f"driver_tail_{name}"] = tail
     return found
+
+
+MOVE_GRID_S = 0.01e-9
+MOVE_FIT_RMS = 0.05
+
+
+def move_shape(elapsed, delay, tail, tau):
+    """A move's share done at each elapsed time: nothing until delay, then all but tail at once, and the tail
+    decaying with tau."""
+    after = elapsed > delay
+    done = np.zeros_like(elapsed)
+    done[after] = 1 - tail * np.exp(-(elapsed[after] - delay) / tau)
+    return done
+
+
+def move_fit(time, values, edge, settled, name):
+    initial = measure.value_at(time, values, edge)
+    final = measure.value_at(time, values, settled)
+    size = final - initial
+    if abs(size) < 1e-3:
+        raise blocks.BenchError(f"driver: the move to {name} shifts the top plate by only {size * 1e3:.3f} mV")
+    elapsed = np.arange(0.0, settled - edge, MOVE_GRID_S)
+    done = (np.interp(edge + elapsed, time, values) - initial) / size
+    middle = measure.crossings(elapsed, done, 0.5)
+    if not len(middle):
+        raise blocks.BenchError(f"driver: the move to {name} never reaches half way")
+
+    # For a given delay and time constant the best tail is a linear fit. The delay is searched on a grid,
+    # coarse and then fine, because the step makes the error jump with it, and the time constant for each delay.
+    def tail_for(delay, tau):
+        after = elapsed > delay
+        decay = np.exp(-(elapsed[after] - delay) / tau)
+        tail = float(np.dot(1 - done[after], decay) / np.dot(decay, decay))
+        return min(model.TAIL_LIMITS[1], max(model.TAIL_LIMITS[0], tail))
+
+    def error(delay, tau):
+        return float(np.sum((move_shape(elapsed, delay, tail_for(delay, tau), tau) - done) ** 2))
+
+    def search(delays):
+        best = None
+        for delay in delays:
+            found = optimize.minimize_scalar(lambda log_tau: error(delay, math.exp(log_tau)),
+                                             bounds=(math.log(0.02e-9), math.log(20e-9)), method="bounded",
+                                             options={"xatol": 1e-3})
+            if best is None or found.fun < best[0]:
+                best = (found.fun, float(delay), math.exp(found.x))
+        return best
+
+    _, delay, _ = search(elapsed[elapsed < middle[0] + 0.1e-9][::10])
+    _, delay, tau = search(elapsed[(elapsed > delay - 0.1e-9) & (elapsed < delay + 0.1e-9)])
+    tail = tail_for(delay, tau)
+    rms = float(np.sqrt(np.mean((move_shape(elapsed, delay, tail, tau) - done) ** 2)))
+    if rms > MOVE_FIT_RMS:
+        raise blocks.BenchError(f"driver: the move to {name} does not fit a delayed step and tail "
+                                f"({rms:.3f} of the step rms)")
+    return delay, tail, tau
 
 
 def vcm(setting, known):
@@ -238,43 +296,14 @@ def held_error_and_aperture(columns, vdd, vref):
 
 
 def comparator_dynamics(setting, known):
-    """The dynamics deck, its move from the saturating residue shaped as the conversion's step 2 at this corner:
-    half of it through the vcm gate from vref and half from ground, each after the routed sequencer's delay and
-    its own delay, with its own time constant, from the driver run."""
-    shape = {"$SEQUENCER_DELAY": sequencer_delay()}
-    for token, name in (("DELAY_FROM_VREF", "driver_delay_vcm_from_vref_s"), ("TAU_FROM_VREF", "driver_tau_vcm_from_vref_s"),
-                        ("DELAY_FROM_GROUND", "driver_delay_vcm_from_ground_s"),
-                        ("TAU_FROM_GROUND", "driver_tau_vcm_from_ground_s")):
-        if name not in known:
-            raise blocks.BenchError(f"comparator_dynamics: no driver run gave {name}")
-        shape[f"${token}"] = known[name]
-    replace = {key: f"{float(value):.6e}" for key, value in shape.items()}
-    _, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_dynamics", replace=replace))
+    _, seconds = blocks.run_deck(blocks.write_deck(setting, "comparator_dynamics"))
     columns = measure.read_wrdata(setting.folder / "comparator_dynamics.txt", DYNAMICS_NAMES)
     return preamp_dynamics(columns, setting.vdd), seconds
 
 
-FIT_STEP_S = 0.02e-9
-
-
-def preamp_response(time, target, start, stop, tau, clip, slew):
-    """The model's preamplifier from zero at start: one pole towards target, its change limited to slew, its
-    output clipped at +-clip. Returns the times of a fine grid and amp on it."""
-    grid = np.arange(start, stop, FIT_STEP_S)
-    drive = np.interp(grid, time, target)
-    decay, limit = math.exp(-FIT_STEP_S / tau), slew * FIT_STEP_S
-    amp = np.empty_like(grid)
-    level = 0.0
-    for index, value in enumerate(drive):
-        change = (value - level) * (1 - decay)
-        level = min(clip, max(-clip, level + min(limit, max(-limit, change))))
-        amp[index] = level
-    return grid, amp
-
-
-def first_crossing(time, values, start, stop):
-    """First rising zero crossing of values between start and stop."""
-    found = measure.crossings(time, values, 0.0, rising=True)
+def first_crossing(time, values, start, stop, rising=True):
+    """First zero crossing of values between start and stop, or None."""
+    found = measure.crossings(time, values, 0.0, rising=rising)
     found = found[(found > start) & (found < stop)]
     return found[0] if len(found) else None
 
@@ -284,11 +313,12 @@ def preamp_dynamics(columns, vdd, margin=0.5e-9):
     dynamics deck.
 
     amp is amp_a - amp_b, read at the clk pin's rising edge just ahead of clkc. The frame's six evaluations see
-    -x, +x and -x, then +x after a conversion's move from a saturating negative residue, -x after a step from a
-    saturating positive one, and +x after a small step from -x. The clip level and the slew rate come from the
-    positive saturation. The time constant is the one with which the model's preamplifier, given this gain, clip
-    and slew and driven by the recorded input from the end of the pulse, crosses zero when the transistors do
-    after the conversion's move; the offset enters as the difference between the settled amp and G x.
+    -x, +x and -x, then +x after a step from a saturating negative residue, -x after one from a saturating
+    positive residue, and +x after a small step from -x. The time constant is that of the small step, t90 / ln 10.
+    The clip level is the largest amp held in the saturations, and the slew rate amp's mean slope from 20% to 80%
+    of the clip as it saturates after the pulse. The recoveries from the clip are printed for reference as the
+    one-pole time constant that crosses zero when amp does, tau ln((A + T) / T), with T the level that amp
+    settles to after the step, so that the offset sits in the target as it does in the model's.
     """
     missing = [name for name in ["time"] + DYNAMICS_NAMES if name not in columns]
     if missing:
@@ -313,83 +343,54 @@ def preamp_dynamics(columns, vdd, margin=0.5e-9):
     if not 3 < gain < 300:
         raise blocks.BenchError(f"comparator_dynamics: preamp_gain = {gain:.4g} lies outside 3 to 300")
 
-    def saturated(index, sign):
+    # the step before each of the last three evaluations, well after its pulse
+    steps = []
+    for index in range(3, len(edges)):
+        sign = DYNAMICS_SIGNS[index]
         pulse = pulse_ends[index - 1]
-        inside = (time > pulse - 5e-9) & (time < pulse)
-        if not np.any(inside) or np.max(top[inside] * sign) < 20 * small:
-            raise blocks.BenchError(f"comparator_dynamics: no saturating residue before the pulse's end at "
-                                    f"{pulse * 1e9:.2f} ns")
-        return pulse
-
-    def step_after(start, stop, sign):
         found = measure.crossings(time, top * sign, 0.0, rising=True)
-        found = found[(found > start) & (found < stop)]
+        found = found[(found > pulse + 10e-9) & (found < edges[index] - margin)]
         if len(found) != 1:
-            raise blocks.BenchError(f"comparator_dynamics: {len(found)} input steps between {start * 1e9:.2f} and "
-                                    f"{stop * 1e9:.2f} ns, expected 1")
-        return found[0]
+            raise blocks.BenchError(f"comparator_dynamics: {len(found)} input steps before the evaluation at "
+                                    f"{edges[index] * 1e9:.2f} ns, expected 1")
+        if abs(at(top, found[0] - margin)) < (20 * small if index < 5 else 0.5 * small):
+            raise blocks.BenchError(f"comparator_dynamics: the residue before the step at {found[0] * 1e9:.2f} ns "
+                                    "is not the one that the frame sets")
+        steps.append((found[0], pulse, edges[index], sign))
 
-    # clip level and slew rate from the positive saturation, and its deep recovery for the record
-    pulse = saturated(4, 1)
-    step = step_after(pulse + 10e-9, edges[4] - margin, -1)
-    held = (time > pulse) & (time < step - margin)
-    clip = float(np.max(amp[held]))
+    # clip and slew rate in each saturation, and its recovery for the record
+    clip, slew, deep = 0.0, float("inf"), []
+    for step, pulse, edge, sign in steps[:2]:
+        held = (time > pulse) & (time < step - margin)
+        level = float(np.max(-sign * amp[held]))
+        low = measure.crossings(time[held], -sign * amp[held], 0.2 * level, rising=True)
+        high = measure.crossings(time[held], -sign * amp[held], 0.8 * level, rising=True)
+        if not len(low) or not len(high) or not high[0] > low[0]:
+            raise blocks.BenchError(f"comparator_dynamics: amp does not saturate after the pulse at {pulse * 1e9:.2f} ns")
+        clip, slew = max(clip, level), min(slew, 0.6 * level / (high[0] - low[0]))
+        settled = sign * at(amp, edge)
+        crossed = first_crossing(time, sign * amp, step, edge)
+        if crossed is None or not 0 < settled < level / 2:
+            raise blocks.BenchError(f"comparator_dynamics: the recovery at {step * 1e9:.2f} ns does not end small")
+        deep.append((crossed - step) / math.log((level + settled) / settled))
     if not 0.1 < clip < vdd:
         raise blocks.BenchError(f"comparator_dynamics: preamp_clip_v = {clip:.4g} lies outside 0.1 to {vdd:g}")
-    low = measure.crossings(time[held], amp[held], 0.2 * clip, rising=True)
-    high = measure.crossings(time[held], amp[held], 0.8 * clip, rising=True)
-    if not len(low) or not len(high) or not high[0] > low[0]:
-        raise blocks.BenchError("comparator_dynamics: amp does not rise through 20% and 80% of its clip")
-    slew = 0.6 * clip / (high[0] - low[0])
-    settled = -at(amp, edges[4])
-    crossed = first_crossing(time, -amp, step, edges[4])
-    if crossed is None or not 0 < settled < clip / 2:
-        raise blocks.BenchError(f"comparator_dynamics: the recovery at {step * 1e9:.2f} ns does not end small")
-    deep = (crossed - step) / math.log((clip + settled) / settled)
-
-    # the conversion's move from the negative saturation
-    pulse = saturated(3, -1)
-    edge = edges[3]
-    transistors = first_crossing(time, amp, pulse, edge)
-    if transistors is None:
-        raise blocks.BenchError(f"comparator_dynamics: amp does not cross zero after the pulse at {pulse * 1e9:.2f} ns")
-    target = gain * top - (gain * at(top, edge) - at(amp, edge))
-    if not 0 < at(amp, edge) < clip / 2:
-        raise blocks.BenchError("comparator_dynamics: the move does not end on a small residue")
-
-    def crossing(tau):
-        grid, response = preamp_response(time, target, pulse, edge, tau, clip, slew)
-        return first_crossing(grid, response, pulse, edge)
-
-    fast, slow = 0.05e-9, 30e-9
-    if crossing(fast) is None or crossing(fast) > transistors or (crossing(slow) or edge) < transistors:
-        raise blocks.BenchError("comparator_dynamics: no time constant from 0.05 to 30 ns matches the recovery")
-    for _ in range(40):
-        middle = math.sqrt(fast * slow)
-        found = crossing(middle)
-        if found is not None and found <= transistors:
-            fast = middle
-        else:
-            slow = middle
-    tau = math.sqrt(fast * slow)
 
     # small-signal step
-    step = step_after(pulse_ends[4] + 10e-9, edges[5] - margin, 1)
-    initial, final = at(amp, step - margin), at(amp, edges[5])
-    if (final - initial) <= 0 or max(abs(initial), abs(final)) > clip / 2:
+    step, _, edge, sign = steps[2]
+    initial, final = at(amp, step - margin), at(amp, edge)
+    if (final - initial) * sign <= 0 or max(abs(initial), abs(final)) > clip / 2:
         raise blocks.BenchError("comparator_dynamics: the last step is not a small-signal step")
-    found = measure.crossings(time, amp, initial + 0.9 * (final - initial), rising=True)
-    found = found[(found > step) & (found < edges[5])]
+    found = measure.crossings(time, amp * sign, (initial + 0.9 * (final - initial)) * sign, rising=True)
+    found = found[(found > step) & (found < edge)]
     if not len(found):
         raise blocks.BenchError(f"comparator_dynamics: amp does not settle after the step at {step * 1e9:.2f} ns")
-    small_tau = (found[0] - step) / math.log(10)
+    tau = (found[0] - step) / math.log(10)
 
     values = {"preamp_gain": gain, "preamp_clip_v": clip, "preamp_slew_v_s": slew, "preamp_tau_s": tau,
-              "preamp_tau_deep_s": deep, "preamp_tau_small_s": small_tau, "comparator_eq_end_s": eq_end,
-              "comparator_decision_s": decision}
+              "preamp_tau_deep_s": max(deep), "comparator_eq_end_s": eq_end, "comparator_decision_s": decision}
     ranges = {"preamp_slew_v_s": (1e7, 1e11), "preamp_tau_s": (0.1e-9, 30e-9), "preamp_tau_deep_s": (0.1e-9, 30e-9),
-              "preamp_tau_small_s": (0.1e-9, 30e-9), "comparator_eq_end_s": (1e-9, 20e-9),
-              "comparator_decision_s": (0.1e-9, 20e-9)}
+              "comparator_eq_end_s": (1e-9, 20e-9), "comparator_decision_s": (0.1e-9, 20e-9)}
     for name, (low, high) in ranges.items():
         if not low < values[name] < high:
             raise blocks.BenchError(f"comparator_dynamics: {name} = {values[name]:.4g} lies outside {low:g} to {high:g}")
@@ -443,7 +444,6 @@ def dynamics_decisions(columns, half, edges):
     return longest
 
 
-# the comparator's dynamics run takes its move from the driver run
 RUNS = [("dac_groups", dac_groups), ("comparator_offset", comparator), ("comparator_noise", comparator_noise),
         ("switch", switch), ("switch_hold", switch_hold), ("driver", driver), ("comparator_dynamics", comparator_dynamics),
         ("vcm", vcm)]
@@ -501,7 +501,7 @@ def write_parameters(path, values, setting):
         f"# block runs at {setting.corner}, {sample}: extracted dac_array, schematics of the other blocks",
         "# cap_*_top: array top plate to avss, switch output side when off, comparator input, 4 fF estimated wire",
         "# comparator_noise_v: an estimate from .noise, with the auto-zero sample",
-        "# driver_*: 64-unit group through its driver, single pole through the 50% and 99.9% points of each move",
+        "# driver_*: half of one array moved by its drivers, the top plate fitted as a delayed step and a decaying tail",
         "# preamp_*, comparator_eq_end_s and comparator_decision_s: comparator dynamics run, clock at the sequencer's clk pin",
         "# switch_held_error_*, switch_aperture_s: sampling switch on the side's capacitance, aperture from the smp port",
         "# sequencer_delay_s: routed sequencer at the slow corner, every corner, as in the transistor decks",
@@ -543,6 +543,7 @@ def block_figures(values, setting):
         "switch_ron_mid_ohm": values["switch_ron_mid"],
         **{f"driver_{kind}_{move}_ns": values[f"driver_{kind}_{move}_s"] * 1e9
            for move in model.MOVES for kind in ("tau", "delay")},
+        **{f"driver_tail_{move}": values[f"driver_tail_{move}"] for move in model.MOVES},
         "vcm_error_mv": (values["vcm_v"] - setting.vref / 2) * 1e3,
         "vcm_tau_ns": values["vcm_tau_s"] * 1e9,
         "vcm_overshoot_pct": values["vcm_overshoot"] * 100,
@@ -550,7 +551,6 @@ def block_figures(values, setting):
         "preamp_tau_ns": values["preamp_tau_s"] * 1e9,
         "preamp_tau_deep_ns": values["preamp_tau_deep_s"] * 1e9,
         "preamp_slew_v_ns": values["preamp_slew_v_s"] * 1e-9,
-        "preamp_tau_small_ns": values["preamp_tau_small_s"] * 1e9,
         "preamp_clip_mv": values["preamp_clip_v"] * 1e3,
         "comparator_eq_end_ns": values["comparator_eq_end_s"] * 1e9,
         "comparator_decision_ns": values["comparator_decision_s"] * 1e9,

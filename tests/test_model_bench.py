@@ -20,8 +20,8 @@ PARAMETER_NAMES = (["vdd", "vref", "temp_c"]
                    + [f"switch_held_error_{index}" for index in range(9)]
                    + ["switch_aperture_s", "comparator_offset_v", "comparator_noise_v", "preamp_gain", "preamp_tau_s",
                       "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s"]
-                   + [f"driver_{kind}_{move}_s" for move in ("vref", "ground", "vcm_from_vref", "vcm_from_ground")
-                      for kind in ("tau", "delay")]
+                   + [name for move in ("vref", "ground", "vcm_from_vref", "vcm_from_ground")
+                      for name in (f"driver_tau_{move}_s", f"driver_delay_{move}_s", f"driver_tail_{move}")]
                    + ["sequencer_delay_s", "vcm_v", "source_ohm"])
 
 
@@ -62,38 +62,46 @@ def test_step_settling_fails_on_a_record_cut_before_the_tail():
         settling.step_settling(time, values, 20e-9, 50e-9)
 
 
-def driver_record(taus, delays=(1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9)):
-    """Selects as the driver deck gives them, with the bottom plate moving after each edge."""
+def driver_record(taus, delays=(1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9), tails=(1.0, 1.0, 1.0, 1.0)):
+    """Selects as the driver deck gives them, with the top plate moving after each edge."""
     tclk = 62.5e-9
     time = np.arange(0, 375e-9, 0.02e-9)
     edges = [1.5 * tclk, 2.5 * tclk, 3.5 * tclk, 4.5 * tclk]
-    levels = [VREF, VREF / 2, 0.0, VREF / 2, VREF]
-    r = np.where((time < edges[0]) | (time >= edges[3]), VDD, 0.0)
-    g = np.where((time >= edges[1]) & (time < edges[2]), VDD, 0.0)
-    bottom = np.full_like(time, VREF)
+    levels = [0.6, 0.3, 0.6, 0.9, 0.6]
+    r = np.where((time < edges[0]) | (time >= edges[1]), VDD, 0.0)
+    g = np.where((time < edges[2]) | (time >= edges[3]), VDD, 0.0)
+    top = np.full_like(time, levels[0])
     for index, edge in enumerate(edges):
         after = time >= edge
-        bottom[after] = step(time[after], edge, delays[index], taus[index], levels[index], levels[index + 1])
-    return {"time": time, "r": r, "g": g, "bottom": bottom, "top": bottom / 2, "vref": np.full_like(time, VREF)}
+        done = model_bench.move_shape(time[after] - edge, delays[index], tails[index], taus[index])
+        top[after] = levels[index] + (levels[index + 1] - levels[index]) * done
+    return {"time": time, "r": r, "g": g, "top": top, "high": top + 0.6, "low": top - 0.6}
 
 
 def test_driver_moves_are_told_apart():
     found = model_bench.driver_moves(driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9]), VDD)
-    assert found["driver_tau_vcm_from_vref_s"] == pytest.approx(1.5e-9, rel=0.01)
-    assert found["driver_tau_ground_s"] == pytest.approx(2.1e-9, rel=0.01)
-    assert found["driver_tau_vcm_from_ground_s"] == pytest.approx(1.7e-9, rel=0.01)
-    assert found["driver_tau_vref_s"] == pytest.approx(1.65e-9, rel=0.01)
-    assert found["driver_delay_vcm_from_vref_s"] == pytest.approx(1.0e-9, rel=0.02)
-    assert found["driver_delay_ground_s"] == pytest.approx(1.1e-9, rel=0.02)
-    assert found["driver_delay_vcm_from_ground_s"] == pytest.approx(1.2e-9, rel=0.02)
-    assert found["driver_delay_vref_s"] == pytest.approx(1.3e-9, rel=0.02)
+    for move, tau, delay in [("vcm_from_vref", 1.5e-9, 1.0e-9), ("vref", 2.1e-9, 1.1e-9),
+                             ("vcm_from_ground", 1.7e-9, 1.2e-9), ("ground", 1.65e-9, 1.3e-9)]:
+        assert found[f"driver_tau_{move}_s"] == pytest.approx(tau, rel=0.02)
+        assert found[f"driver_delay_{move}_s"] == pytest.approx(delay, abs=0.02e-9)
+        assert found[f"driver_tail_{move}"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_driver_delay_below_zero_is_taken_as_zero():
-    found = model_bench.driver_moves(driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9],
-                                                   delays=(1e-9, 1e-9, -0.05e-9, 1e-9)), VDD)
-    assert found["driver_delay_vcm_from_ground_s"] == 0.0
-    assert found["driver_delay_vref_s"] == pytest.approx(1e-9, rel=0.02)
+def test_driver_overshoot_and_slow_tail():
+    found = model_bench.driver_moves(driver_record([2.5e-9, 2.5e-9, 3e-9, 2e-9], tails=(-0.2, 0.25, 1.0, 0.5)), VDD)
+    assert found["driver_tail_vcm_from_vref"] == pytest.approx(-0.2, abs=0.01)
+    assert found["driver_tail_vref"] == pytest.approx(0.25, abs=0.01)
+    assert found["driver_tail_ground"] == pytest.approx(0.5, abs=0.01)
+    assert found["driver_tau_vcm_from_vref_s"] == pytest.approx(2.5e-9, rel=0.06)
+    assert found["driver_tau_ground_s"] == pytest.approx(2e-9, rel=0.03)
+
+
+def test_driver_move_that_is_no_step_and_tail_fails():
+    record = driver_record([1.5e-9, 2.1e-9, 1.7e-9, 1.65e-9])
+    ringing = (record["time"] > 95e-9) & (record["time"] < 150e-9)
+    record["top"][ringing] += 0.1 * np.sin(2 * np.pi * record["time"][ringing] / 4e-9)
+    with pytest.raises(blocks.BenchError):
+        model_bench.driver_moves(record, VDD)
 
 
 def test_driver_fails_on_a_missing_edge():
@@ -160,17 +168,14 @@ def dynamics_record(gain=26.0, clip=0.93, slew=0.4e9, tau=4e-9, eq_end=(7.8e-9,)
     clkd = pulses([(n * tclk, (n + duty) * tclk) for n in range(15)])
     clkc = pulses([(n * tclk + 0.15e-9, (n + duty) * tclk + 0.15e-9) for n in cycles])
     eq = pulses([((n + duty) * tclk + 0.3e-9, (n + duty) * tclk + width) for n, width in zip(cycles, eq_end)])
-    start, stop = (8 + duty) * tclk + 8e-9, (10 + duty) * tclk + 3e-9
     levels = [(5 * tclk + 5e-9, -x), ((6 + duty) * tclk + 3e-9, x), ((7 + duty) * tclk + 3e-9, -x),
-              ((8 + duty) * tclk + 3e-9, -large), (stop, large), ((10 + duty) * tclk + 40e-9, -x),
-              ((12 + duty) * tclk + 40e-9, x)]
+              ((8 + duty) * tclk + 3e-9, -large), ((8 + duty) * tclk + 40e-9, x), ((10 + duty) * tclk + 3e-9, large),
+              ((10 + duty) * tclk + 40e-9, -x), ((12 + duty) * tclk + 40e-9, x)]
     points, level = [(0, 0.0)], 0.0
     for when, value in levels:
         points += [(when, level), (when + edge, value)]
         level = value
     top = pwl(points + [(end, level)])
-    moving = (time > start) & (time < stop)
-    top[moving] += (large + x) * (1 - np.exp(-(time[moving] - start) / 2e-9))
 
     amp = np.zeros_like(time)
     step = time[1] - time[0]
@@ -199,13 +204,12 @@ def test_preamp_dynamics_of_a_one_pole_preamplifier():
     assert found["preamp_clip_v"] == pytest.approx(0.93, rel=0.001)
     assert found["preamp_slew_v_s"] == pytest.approx(0.4e9, rel=0.03)
     assert found["preamp_tau_s"] == pytest.approx(4e-9, rel=0.02)
-    assert found["preamp_tau_small_s"] == pytest.approx(4e-9, rel=0.02)
     assert found["comparator_eq_end_s"] == pytest.approx(7.8e-9, abs=0.05e-9)
     assert found["comparator_decision_s"] == pytest.approx(3.4e-9, abs=0.05e-9)
 
 
 @pytest.mark.parametrize("tau", [2e-9, 8e-9])
-def test_preamp_time_constant_is_fitted_on_the_move(tau):
+def test_preamp_time_constant_is_the_small_step(tau):
     found = model_bench.preamp_dynamics(dynamics_record(tau=tau), VDD)
     assert found["preamp_tau_s"] == pytest.approx(tau, rel=0.02)
 
@@ -295,10 +299,12 @@ def block_values():
                    [("vref", 1.1e-9), ("ground", 2.1e-9), ("vcm_from_vref", 1.6e-9), ("vcm_from_ground", 1.55e-9)]})
     values.update({f"driver_delay_{move}_s": delay for move, delay in
                    [("vref", 1.2e-9), ("ground", 1.6e-9), ("vcm_from_vref", 2.2e-9), ("vcm_from_ground", 0.2e-9)]})
+    values.update({f"driver_tail_{move}": tail for move, tail in
+                   [("vref", -0.2), ("ground", 0.3), ("vcm_from_vref", 0.9), ("vcm_from_ground", -0.05)]})
     values.update({f"switch_held_error_{index}": (index - 4) * 1e-5 for index in range(9)})
     values.update({"switch_aperture_s": 0.6e-9, "preamp_gain": 30.0, "preamp_tau_s": 3e-9, "preamp_clip_v": 0.9,
                    "comparator_eq_end_s": 8e-9, "comparator_decision_s": 5e-9, "preamp_slew_v_s": 0.4e9,
-                   "preamp_tau_deep_s": 4.7e-9, "preamp_tau_small_s": 2.5e-9})
+                   "preamp_tau_deep_s": 4.7e-9})
     values.update({"switch_t_eff_s": -8e-9, "switch_lag_s": 8.6e-9, "switch_side_f": 36e-12, "switch_ron_mid": 38.7})
     return values
 

@@ -49,32 +49,18 @@ cwclkc clkc 0 3f
 
 * differential drive of the bottom plates
 * Residues change 3 ns after a falling edge, inside the equalisation pulse: -small, +small,
-* -small, then -large, +large and -small. The -large residue leaves as the conversion's step 2
-* does at this corner: half of it through the vcm gate from vref and half from ground, each after
-* the routed sequencer's delay and the move's own delay and with its own time constant, all from
-* the driver run, towards +small. The +large and the last -small residues end 40 ns after the
-* edge in 0.1 ns steps to the small residue of the other sign.
-.param fall = {(8+duty)*tclk + 0.5n}
-.param start_a = {fall + $SEQUENCER_DELAY + $DELAY_FROM_VREF}
-.param start_b = {fall + $SEQUENCER_DELAY + $DELAY_FROM_GROUND}
-.param tau_a = $TAU_FROM_VREF
-.param tau_b = $TAU_FROM_GROUND
-.param move_end = {(10+duty)*tclk + 3n}
-.param move_stop = {move_end + 1n}
-.param move_half = {(large + small)/2}
+* -small, then -large, +large and -small, each followed 40 ns after the edge by a 0.1 ns step to
+* the small residue of the other sign.
 vdiff diff 0 pwl(0 0 {5*tclk + 5n} 0 {5*tclk + 6n} {-small}
 + {(6+duty)*tclk + 3n} {-small} {(6+duty)*tclk + 4n} {small}
 + {(7+duty)*tclk + 3n} {small} {(7+duty)*tclk + 4n} {-small}
 + {(8+duty)*tclk + 3n} {-small} {(8+duty)*tclk + 4n} {-large}
-+ {move_end} {-large} {move_end + 1n} {large}
++ {(8+duty)*tclk + 40n} {-large} {(8+duty)*tclk + 40.1n} {small}
++ {(10+duty)*tclk + 3n} {small} {(10+duty)*tclk + 4n} {large}
 + {(10+duty)*tclk + 40n} {large} {(10+duty)*tclk + 40.1n} {-small}
 + {(12+duty)*tclk + 40n} {-small} {(12+duty)*tclk + 40.1n} {small})
-* The move fades out over the 1 ns in which the next residue comes in, so the sum steps from +small
-* to +large. Only bare parameters go in braces here: ngspice 45 evaluated {large + small} in such
-* a line to the wrong value.
-bmove move 0 v = (time > {move_stop}) ? 0 : {move_half} * (((time > {start_a}) ? 1 - exp(({start_a} - time) / {tau_a}) : 0) + ((time > {start_b}) ? 1 - exp(({start_b} - time) / {tau_b}) : 0)) * ((time < {move_end}) ? 1 : ({move_stop} - time) / 1e-9)
-bbotp botp 0 v = {vref/2} + 0.5 * (v(diff) + v(move))
-bbotn botn 0 v = {vref/2} - 0.5 * (v(diff) + v(move))
+bbotp botp 0 v = {vref/2} + 0.5 * v(diff)
+bbotn botn 0 v = {vref/2} - 0.5 * v(diff)
 
 * top plates, 34 pF a side, sampled at vcm through a kit switch
 xcp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=65 l=65

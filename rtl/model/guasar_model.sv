@@ -75,6 +75,7 @@ module guasar_model (
   real target_v [0:31];
   real move_ns [0:31];
   real tau_ns [0:31];
+  real tail [0:31];
   real settled_ns [0:1];
 
   // Each side's sum of C_i * V_i is a constant plus one decaying term for each
@@ -84,6 +85,7 @@ module guasar_model (
   real target_sum [0:1];
   real term_move_ns [0:2*TERMS-1];
   real term_tau_ns [0:2*TERMS-1];
+  real term_tail [0:2*TERMS-1];
   real term_amplitude [0:2*TERMS-1];
   real term_end_ns [0:2*TERMS-1];
 
@@ -137,6 +139,7 @@ module guasar_model (
       start_v[i] = target_v[i];
       move_ns[i] = 0.0;
       tau_ns[i] = DRIVER_TAU_VREF_S * 1e9;
+      tail[i] = 1.0;
     end
     for (int i = 0; i < 32; i++) target_sum[i / 16] += cap[i] * target_v[i];
     for (int side = 0; side < 2; side++)
@@ -165,13 +168,14 @@ module guasar_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // bottom plate of group i
+  // Bottom plate of group i. At the end of its delay a move steps by all but its tail, which then decays;
+  // a tail above one is a slow start, and one below zero an overshoot.
   function real bottom(input int i, input real t_ns);
     real elapsed;
     elapsed = t_ns - move_ns[i];
     if (elapsed <= 0.0) return start_v[i];
     if (elapsed > SETTLED_TAUS * tau_ns[i]) return target_v[i];
-    return target_v[i] + (start_v[i] - target_v[i]) * $exp(-elapsed / tau_ns[i]);
+    return target_v[i] + (start_v[i] - target_v[i]) * tail[i] * $exp(-elapsed / tau_ns[i]);
   endfunction
 
   // sum of C_i * V_i over one side
@@ -181,33 +185,38 @@ module guasar_model (
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
       if (t_ns < term_end_ns[j])
         sum += (t_ns <= term_move_ns[j]) ? term_amplitude[j] :
-               term_amplitude[j] * $exp(-(t_ns - term_move_ns[j]) / term_tau_ns[j]);
+               term_amplitude[j] * term_tail[j] * $exp(-(t_ns - term_move_ns[j]) / term_tau_ns[j]);
     return sum;
   endfunction
 
-  // A new select for group i: its plate floats through the break-before-make delay and then settles towards
-  // the new level. Delay and time constant belong to the move, because the vcm gate starts a move from vref
-  // several ns later than one from ground at the slow corner.
+  // A new select for group i: its plate floats through the move's delay and then settles towards the new
+  // level. Delay, tail and time constant belong to the kind of move, because the vcm gate slews a move from
+  // vref at the slow corner while a move from ground starts at once.
   task move_group(input int i, input real level_v, input real now);
     int side, slot;
-    real from_v, delay_ns, settling_ns;
+    real from_v, delay_ns, settling_ns, fraction;
     side = i / 16;
     if (level_v == VREF) begin
       delay_ns = DRIVER_DELAY_VREF_S * 1e9;
       settling_ns = DRIVER_TAU_VREF_S * 1e9;
+      fraction = DRIVER_TAIL_VREF;
     end else if (level_v == 0.0) begin
       delay_ns = DRIVER_DELAY_GROUND_S * 1e9;
       settling_ns = DRIVER_TAU_GROUND_S * 1e9;
+      fraction = DRIVER_TAIL_GROUND;
     end else if (target_v[i] == VREF) begin
       delay_ns = DRIVER_DELAY_VCM_FROM_VREF_S * 1e9;
       settling_ns = DRIVER_TAU_VCM_FROM_VREF_S * 1e9;
+      fraction = DRIVER_TAIL_VCM_FROM_VREF;
     end else begin
       delay_ns = DRIVER_DELAY_VCM_FROM_GROUND_S * 1e9;
       settling_ns = DRIVER_TAU_VCM_FROM_GROUND_S * 1e9;
+      fraction = DRIVER_TAIL_VCM_FROM_GROUND;
     end
     from_v = bottom(i, now);
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
-      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i] &&
+          term_tail[j] == tail[i])
         term_amplitude[j] -= cap[i] * (start_v[i] - target_v[i]);
     target_sum[side] += cap[i] * (level_v - target_v[i]);
 
@@ -215,16 +224,19 @@ module guasar_model (
     target_v[i] = level_v;
     move_ns[i] = now + delay_ns;
     tau_ns[i] = settling_ns;
+    tail[i] = fraction;
 
     slot = -1;
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
-      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i] &&
+          term_tail[j] == tail[i])
         slot = j;
     for (int j = side * TERMS; j < side * TERMS + TERMS && slot < 0; j++)
       if (term_end_ns[j] <= now) begin
         slot = j;
         term_move_ns[j] = move_ns[i];
         term_tau_ns[j] = tau_ns[i];
+        term_tail[j] = tail[i];
         term_end_ns[j] = move_ns[i] + SETTLED_TAUS * tau_ns[i];
         term_amplitude[j] = 0.0;
       end
