@@ -108,9 +108,9 @@ save v(clkd) v(clkc) v(cmp) v(outp) v(top) v(bottom) v(cm) v(inp) v(avdd) v(trac
 let period = 62.5e-9
 let frame = 16 * period
 
-* coarse ramp, 3 mV steps over two frames
-alter va dc = -28.5e-3
-alter vb dc = 3e-3
+* ramp of 0.3 mV steps over two frames, -2.85 to +2.85 mV
+alter va dc = -2.85e-3
+alter vb dc = 0.3e-3
 alter vc dc = 0
 tran 0.2n 2u
 let half = v(avdd)[0] / 2
@@ -123,23 +123,30 @@ let ratio = (toplast - topfirst) / (botlast - botfirst)
 set ratio = "$&ratio"
 let flip = -1
 meas tran flip when v(outp) = $half rise=1 td=410n
-if flip lt 0
-  echo "coarse ramp: outp never rose"
-  quit
-end
-meas tran botdiff find v(bottom) at=$&flip
-let start = botdiff - 3.1e-3
-set start = "$&start"
 
-* medium ramp, 0.2 mV steps
-alter va dc = $start
-alter vb dc = 0.2e-3
-tran 0.2n 2u
-let flip = -1
-meas tran flip when v(outp) = $half rise=1 td=410n
+* a trip point outside that range is found first with 3 mV steps from -28.5 mV
 if flip lt 0
-  echo "medium ramp: outp never rose"
-  quit
+  alter va dc = -28.5e-3
+  alter vb dc = 3e-3
+  tran 0.2n 2u
+  let flip = -1
+  meas tran flip when v(outp) = $half rise=1 td=410n
+  if flip lt 0
+    echo "coarse ramp: outp never rose"
+    quit
+  end
+  meas tran botdiff find v(bottom) at=$&flip
+  let start = botdiff - 3.15e-3
+  set start = "$&start"
+  alter va dc = $start
+  alter vb dc = 0.3e-3
+  tran 0.2n 2u
+  let flip = -1
+  meas tran flip when v(outp) = $half rise=1 td=410n
+  if flip lt 0
+    echo "0.3 mV ramp: outp never rose"
+    quit
+  end
 end
 meas tran botdiff find v(bottom) at=$&flip
 let start = botdiff - 0.45e-3

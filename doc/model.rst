@@ -28,11 +28,19 @@ After the hold each top plate floats, and its voltage follows from charge conser
 
 where Q is fixed at the hold and V_i is the bottom plate of group i. A bottom plate sits at vref when its r
 select is 1, at ground when its g select is 1 and at vcm_v when both are 0. Both at 1 is an error that stops the
-run. After a select changes, the plate floats for the move's delay and then settles first-order with the move's
-time constant. A move to vref, a move to ground, and moves to vcm from vref and from ground each have their own
-pair (driver_delay_vref_s and driver_tau_vref_s, and so on), because the vcm gate slews a move from vref for
-several ns at the slow corner while a move from ground starts at once. Whatever has not settled at a comparator
-edge is in the decision. The same equations hold while tracking, so the bottom plates'
+run. After a select changes, the plate holds for the move's delay, then steps by all but a tail of the move,
+and the tail decays with the move's time constant:
+
+    V_i(t) = V_new + (V_old - V_new) k exp(-(t - t_select - d) / tau_d)   for t > t_select + d
+
+A move to vref, a move to ground, and moves to vcm from vref and from ground each have their own delay d, tail k
+and time constant tau_d (driver_delay_vref_s, driver_tail_vref, driver_tau_vref_s and so on). The driver run
+takes them from the top plate of one array whose sixteen drivers move half of it at once, as a conversion's step
+2 does, with vcm held stiff because the other side's move returns the charge in a conversion. The plates that do
+not move are kicked with the top plate and pulled back by their own drivers, so the top plate steps most of the
+way within about a nanosecond and then settles with an overshoot (k below zero) or a slow tail (k above zero);
+the model puts that behaviour into the moving groups. Whatever has not settled at a comparator edge is in the
+decision. The same equations hold while tracking, so the bottom plates'
 return to their sampling levels kicks the top plates as it does in the macro.
 
 The comparator is a preamplifier of one pole ahead of the latch. Its output amp, the differential voltage at the
@@ -62,14 +70,12 @@ comparator's memory in the model, and it is set by the block run's G, tau, A, sl
 corner and sample.
 
 The comparator's block run (benches/model/comparator_dynamics.sp) drives ideal bottom plates of 34 pF a side
-through one frame with the clock 55% high. G comes from two settled decisions at plus and minus 2 LSB, A is the
-largest amp held on a residue of 256 LSB, and the slew rate is amp's mean slope from 20% to 80% of A as it
-saturates after the pulse. tau is fitted on the conversion's own step 2: the residue of -256 LSB leaves, half as
-the driver run's move to vcm from vref and half as its move from ground, each after the routed sequencer's delay
-and the move's delay, towards +2 LSB. tau is the time constant with which the equation above, driven by the
-recorded top-plate difference from the end of the pulse with this G, A and slew rate, crosses zero when the
-transistors' amp does. The small-signal time constant of a 4 LSB step and the recovery from a held clip are
-printed beside it for reference (preamp_tau_small_ns, preamp_tau_deep_ns).
+through one frame with the clock 55% high. G comes from two settled decisions at plus and minus 2 LSB, tau from a
+step of 4 LSB after the pulse (the time to 90% over ln 10), and A from the largest amp held on a residue of 256 LSB
+of either sign. The slew rate is amp's mean slope from 20% to 80% of its clip as it saturates after the pulse,
+the smaller of the two signs. The same frame also holds each saturation for 30 ns before a step to 2 LSB of the
+other sign, and prints, for reference only, the time constant with which the equation above without a slew limit
+would cross zero when amp does (preamp_tau_deep_ns).
 
 vcm is held at vcm_v, and its recovery after a kick is not modelled. At each step one side's group leaves vref for
 vcm while the other side's matching group leaves ground for vcm, so the charges that vcm delivers cancel when vcm
@@ -108,9 +114,9 @@ preamp_gain, preamp_tau_s, preamp_clip_v gain, time constant and output clip of 
 preamp_slew_v_s                          largest rate of change of the preamplifier's output
 comparator_eq_end_s                      clk's falling edge to the end of the equalisation pulse
 comparator_decision_s                    clk's rising edge to the result at the sequencer's cmp pin
-driver_tau_{vref,ground}_s               time constant of a move to vref or to ground
-driver_tau_vcm_from_{vref,ground}_s      time constant of a move to vcm, from vref or from ground
-driver_delay_..._s                       select edge to the start of the same move
+driver_tau_{vref,ground}_s               time constant of the tail of a move to vref or to ground
+driver_tau_vcm_from_{vref,ground}_s      the same for a move to vcm, from vref or from ground
+driver_delay_..._s, driver_tail_...      select edge to the step of the same move, and its tail's share
 sequencer_delay_s                        clk to every sequencer output, routed, slow corner
 vcm_v                                    vcm at rest
 source_ohm                               input source resistance of each side
