@@ -31,7 +31,7 @@ NAMES = ["vdd", "vref", "temp_c", *GROUPS, "cap_p_top", "cap_n_top",
 POSITIVE = {"vdd", "vref", *GROUPS, "cap_p_top", "cap_n_top", *(f"switch_ron_{k}" for k in range(9)),
             "preamp_gain", "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s",
             *(f"driver_tau_{move}_s" for move in MOVES), "vcm_v", "source_ohm"}
-NOT_NEGATIVE = {"comparator_noise_v", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s",
+NOT_NEGATIVE = {"comparator_noise_v", "preamp_tau_s", "sequencer_delay_s",
                 *(f"driver_delay_{move}_s" for move in MOVES)}
 # a held error this large is a broken switch run, not a switch
 HELD_ERROR_LIMIT_V = 0.05
@@ -100,7 +100,9 @@ def check_parameters(parameters, where="parameters"):
     for name in HELD_ERRORS:
         if abs(parameters[name]) > HELD_ERROR_LIMIT_V:
             raise ModelError(f"{where}: {name} = {parameters[name]} V is out of range")
-    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s",
+    if abs(parameters["switch_aperture_s"]) >= CONVERSION_S / 32:
+        raise ModelError(f"{where}: switch_aperture_s = {parameters['switch_aperture_s']} s is out of range")
+    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s",
                  *(f"driver_delay_{move}_s" for move in MOVES)):
         if parameters[name] >= CONVERSION_S / 32:
             raise ModelError(f"{where}: {name} = {parameters[name]} s is longer than half a clock period")

@@ -287,7 +287,7 @@ def held_error_and_aperture(columns, vdd, vref):
         raise blocks.BenchError(f"switch_hold: {resistance:.1f} ohm or {capacitance * 1e12:.2f} pF out of range")
     lag = resistance * capacitance
     aperture = t_eff + lag
-    if not 0 < aperture < APERTURE_LIMIT_S:
+    if not -APERTURE_LIMIT_S < aperture < APERTURE_LIMIT_S:
         raise blocks.BenchError(f"switch_hold: aperture {aperture * 1e9:.3f} ns (t_eff {t_eff * 1e9:.3f} ns, "
                                 f"lag {lag * 1e9:.3f} ns) out of range")
     values.update({"switch_aperture_s": aperture, "switch_t_eff_s": t_eff, "switch_lag_s": lag,

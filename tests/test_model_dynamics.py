@@ -139,3 +139,15 @@ def test_hold_follows_the_sequencer_delay_and_the_aperture(tmp_path):
     after_edge = np.mod(found.holds_ns, PERIOD_S * 1e9)
     assert np.allclose(after_edge, 4.5, atol=0.002)
     assert np.allclose(np.diff(found.holds_ns), 1000.0, atol=0.002)
+
+
+def test_negative_aperture_delays_the_input(tmp_path):
+    early = parameters(switch_aperture_s=-2e-9)
+    found = tone(early, tmp_path / "early", noise=False, samples=64, cycles=31)
+    assert np.allclose(np.mod(found.holds_ns, PERIOD_S * 1e9), 3.8 - 2.0, atol=0.002)
+    # the same codes as an instant hold of a tone that runs 2 ns behind
+    frequency = 31 / (64 * CONVERSION_S)
+    later = model.run_tone(parameters(switch_aperture_s=0.0), 64, AMPLITUDE_V, frequency,
+                           PHASE_RAD - 2 * math.pi * frequency * 2e-9, tmp_path / "later", release_s=313e-9,
+                           clock_rise_s=0.0, clock_high_s=HIGH_S, seed=7, noise=False)
+    assert np.array_equal(found.codes, later.codes)

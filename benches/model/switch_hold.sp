@@ -40,10 +40,32 @@ vsense swin vin 0
 
 xdut vin top smp avdd 0 bootstrap_switch
 
-* the side as it samples: high half on vref, low half on ground
-xdac top high high high high high high high high low low low low low low low low 0 dac_array
-vhigh high 0 {vref}
-vlow low 0 0
+* the side as it samples: high half on vref, low half on ground, each through its own driver
+* The drivers' switches sit in series with the array while it tracks and add their own time constant to
+* the lag, about 2 ns at tt, which ideal levels on the bottom plates would leave out.
+vrefsrc vrefs 0 {vref}
+rvref vrefs vref 10
+xrefdec1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+vcm vcm 0 {vref/2}
+xbon avdd 0 0 avdd avdd on sky130_fd_sc_hd__buf_1
+xboff 0 0 0 avdd avdd off sky130_fd_sc_hd__buf_1
+xdac top bh1 bh2 bh3 bh4 bh5 bh6 bh7 bh8 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 0 dac_array
+xdh1 bh1 on off vref vcm avdd 0 dac_driver weight=64
+xdh2 bh2 on off vref vcm avdd 0 dac_driver weight=32
+xdh3 bh3 on off vref vcm avdd 0 dac_driver weight=16
+xdh4 bh4 on off vref vcm avdd 0 dac_driver weight=8
+xdh5 bh5 on off vref vcm avdd 0 dac_driver weight=4
+xdh6 bh6 on off vref vcm avdd 0 dac_driver weight=2
+xdh7 bh7 on off vref vcm avdd 0 dac_driver weight=1
+xdh8 bh8 on off vref vcm avdd 0 dac_driver weight=1
+xdl1 bl1 off on vref vcm avdd 0 dac_driver weight=64
+xdl2 bl2 off on vref vcm avdd 0 dac_driver weight=32
+xdl3 bl3 off on vref vcm avdd 0 dac_driver weight=16
+xdl4 bl4 off on vref vcm avdd 0 dac_driver weight=8
+xdl5 bl5 off on vref vcm avdd 0 dac_driver weight=4
+xdl6 bl6 off on vref vcm avdd 0 dac_driver weight=2
+xdl7 bl7 off on vref vcm avdd 0 dac_driver weight=1
+xdl8 bl8 off on vref vcm avdd 0 dac_driver weight=1
 * comparator input with its isolation switch open, 0.8 fF in an ac run at tt
 ccomparator top 0 1f
 cwire top 0 4f

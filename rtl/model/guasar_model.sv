@@ -15,7 +15,11 @@ module guasar_model (
   localparam real QUIET_TAUS = 12.0;
   localparam real SETTLED_TAUS = 30.0;
   localparam real DELAY_NS = SEQUENCER_DELAY_S * 1e9;
+  // A negative aperture is a tracking path slower than the model's source, switch and array: the drivers' own
+  // switches add their time constant. The input then reaches the plates that much later.
   localparam real APERTURE_NS = SWITCH_APERTURE_S * 1e9;
+  localparam real HOLD_NS = (APERTURE_NS > 0.0) ? APERTURE_NS : 0.0;
+  localparam real INPUT_DELAY_NS = (APERTURE_NS < 0.0) ? -APERTURE_NS : 0.0;
   localparam real DECISION_NS = COMPARATOR_DECISION_S * 1e9;
   localparam real EQ_END_NS = COMPARATOR_EQ_END_S * 1e9;
   localparam real TAU_NS = PREAMP_TAU_S * 1e9;
@@ -291,13 +295,13 @@ module guasar_model (
     real begin_p, begin_n, end_p, end_n, half_difference;
     real rc, decay;
     int  k;
-    half_difference = 0.5 * model_source::differential(tracked_ns);
+    half_difference = 0.5 * model_source::differential(tracked_ns - INPUT_DELAY_NS);
     begin_p = model_source::common_v + half_difference;
     begin_n = model_source::common_v - half_difference;
     while (tracked_ns < t_ns - 1e-6) begin
       next = (tracked_ns + step_ns < t_ns) ? tracked_ns + step_ns : t_ns;
       step = next - tracked_ns;
-      half_difference = 0.5 * model_source::differential(next);
+      half_difference = 0.5 * model_source::differential(next - INPUT_DELAY_NS);
       end_p = model_source::common_v + half_difference;
       end_n = model_source::common_v - half_difference;
 
@@ -353,17 +357,17 @@ module guasar_model (
   // takes the switch's held error at its input level, and kT/C noise.
   always @(negedge smp)
     if (tracking) begin
-      #(APERTURE_NS);
+      #(HOLD_NS);
       advance($realtime);
-      top_v[P] += interpolate(1'b1, model_source::positive($realtime));
-      top_v[N] += interpolate(1'b1, model_source::negative($realtime));
+      top_v[P] += interpolate(1'b1, model_source::positive($realtime - INPUT_DELAY_NS));
+      top_v[N] += interpolate(1'b1, model_source::negative($realtime - INPUT_DELAY_NS));
       for (int side = 0; side < 2; side++) begin
         if (noise_on)
           top_v[side] += gaussian() * $sqrt(BOLTZMANN * (TEMP_C + 273.15) / total[side]);
         charge[side] = total[side] * top_v[side] - coupled(side, $realtime);
       end
-      held_input = model_source::differential($realtime);
-      held_ns = $realtime;
+      held_input = model_source::differential($realtime - INPUT_DELAY_NS);
+      held_ns = $realtime - INPUT_DELAY_NS;
       tracking = 1'b0;
     end
 
