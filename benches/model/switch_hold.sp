@@ -40,32 +40,32 @@ vsense swin vin 0
 
 xdut vin top smp avdd 0 bootstrap_switch
 
-* the side as it samples: high half on vref, low half on ground, each through its own driver
-* The drivers' switches sit in series with the array while it tracks and add their own time constant to
-* the lag, about 2 ns at tt, which ideal levels on the bottom plates would leave out.
+* the side as it samples: high half on vref, low half on ground, each through its driver's switch
+* The drivers' switches sit in series with the array while it tracks and add their own time constant to the
+* lag. Only the switch that is on stands here, at the driver's width and gate level, because the sixteen
+* whole drivers made this run eight times slower.
 vrefsrc vrefs 0 {vref}
 rvref vrefs vref 10
 xrefdec1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-vcm vcm 0 {vref/2}
-xbon avdd 0 0 avdd avdd on sky130_fd_sc_hd__buf_1
-xboff 0 0 0 avdd avdd off sky130_fd_sc_hd__buf_1
 xdac top bh1 bh2 bh3 bh4 bh5 bh6 bh7 bh8 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 0 dac_array
-xdh1 bh1 on off vref vcm avdd 0 dac_driver weight=64
-xdh2 bh2 on off vref vcm avdd 0 dac_driver weight=32
-xdh3 bh3 on off vref vcm avdd 0 dac_driver weight=16
-xdh4 bh4 on off vref vcm avdd 0 dac_driver weight=8
-xdh5 bh5 on off vref vcm avdd 0 dac_driver weight=4
-xdh6 bh6 on off vref vcm avdd 0 dac_driver weight=2
-xdh7 bh7 on off vref vcm avdd 0 dac_driver weight=1
-xdh8 bh8 on off vref vcm avdd 0 dac_driver weight=1
-xdl1 bl1 off on vref vcm avdd 0 dac_driver weight=64
-xdl2 bl2 off on vref vcm avdd 0 dac_driver weight=32
-xdl3 bl3 off on vref vcm avdd 0 dac_driver weight=16
-xdl4 bl4 off on vref vcm avdd 0 dac_driver weight=8
-xdl5 bl5 off on vref vcm avdd 0 dac_driver weight=4
-xdl6 bl6 off on vref vcm avdd 0 dac_driver weight=2
-xdl7 bl7 off on vref vcm avdd 0 dac_driver weight=1
-xdl8 bl8 off on vref vcm avdd 0 dac_driver weight=1
+.param wref1 = {0.8*64}
+.param wgnd1 = {0.045*64}
+xsh1 bh1 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1} l=0.35 ad={0.29*wref1} as={0.29*wref1} pd={2*wref1+0.58} ps={2*wref1+0.58}
+xsh2 bh2 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1/2} l=0.35 ad={0.29*wref1/2} as={0.29*wref1/2} pd={wref1+0.58} ps={wref1+0.58}
+xsh3 bh3 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1/4} l=0.35 ad={0.29*wref1/4} as={0.29*wref1/4} pd={wref1/2+0.58} ps={wref1/2+0.58}
+xsh4 bh4 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1/8} l=0.35 ad={0.29*wref1/8} as={0.29*wref1/8} pd={wref1/4+0.58} ps={wref1/4+0.58}
+xsh5 bh5 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1/16} l=0.35 ad={0.29*wref1/16} as={0.29*wref1/16} pd={wref1/8+0.58} ps={wref1/8+0.58}
+xsh6 bh6 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={wref1/32} l=0.35 ad={0.29*wref1/32} as={0.29*wref1/32} pd={wref1/16+0.58} ps={wref1/16+0.58}
+xsh7 bh7 0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xsh8 bh8 0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xsl1 bl1 avdd 0 0 sky130_fd_pr__nfet_01v8 w={wgnd1} l=0.15 ad={0.29*wgnd1} as={0.29*wgnd1} pd={2*wgnd1+0.58} ps={2*wgnd1+0.58}
+xsl2 bl2 avdd 0 0 sky130_fd_pr__nfet_01v8 w={wgnd1/2} l=0.15 ad={0.29*wgnd1/2} as={0.29*wgnd1/2} pd={wgnd1+0.58} ps={wgnd1+0.58}
+xsl3 bl3 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02
+xsl4 bl4 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsl5 bl5 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsl6 bl6 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsl7 bl7 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsl8 bl8 avdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * comparator input with its isolation switch open, 0.8 fF in an ac run at tt
 ccomparator top 0 1f
 cwire top 0 4f
