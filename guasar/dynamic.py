@@ -20,7 +20,7 @@ AMPLITUDE_DBFS = -0.5
 CONVERSIONS = 4
 # phase of the sine, folded to one quarter, at the middle of each segment's conversions
 CENTRES_DEG = {1: 0.0, 2: 45.0, 3: 90.0}
-# sampling ends at the switches about here at every corner (first runs at tt, ss_cold and ff_hot)
+# sampling ends at the switches 817.4 to 817.9 ns after the start at the three corners
 FIRST_HOLD_S = 817.5e-9
 # the model holds one aperture after its smp, the transistors' smp falls after a kit buffer
 ALIGNMENT_S = 2e-9
