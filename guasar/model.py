@@ -16,16 +16,23 @@ PROGRAM = "guasar_model.vvp"
 
 GROUPS = [f"cap_{side}_{half}{index}" for side in "pn" for half in "hl" for index in range(1, 9)]
 HELD_ERRORS = [f"switch_held_error_{k}" for k in range(9)]
+# a bottom plate's move to vref or ground, or to vcm from either
+MOVES = ["vref", "ground", "vcm_from_vref", "vcm_from_ground"]
+DRIVER_MOVES = [name for move in MOVES
+                for name in (f"driver_tau_{move}_s", f"driver_delay_{move}_s", f"driver_tail_{move}")]
+# a move's tail may start above its step (a slow start) or below zero (an overshoot), within these bounds
+TAIL_LIMITS = (-1.0, 3.0)
 NAMES = ["vdd", "vref", "temp_c", *GROUPS, "cap_p_top", "cap_n_top",
          *(f"switch_vin_{k}" for k in range(9)), *(f"switch_ron_{k}" for k in range(9)), *HELD_ERRORS,
          "switch_aperture_s", "comparator_offset_v", "comparator_noise_v",
-         "preamp_gain", "preamp_tau_s", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
-         "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "driver_delay_s",
+         "preamp_gain", "preamp_tau_s", "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s",
+         *DRIVER_MOVES,
          "sequencer_delay_s", "vcm_v", "source_ohm"]
 POSITIVE = {"vdd", "vref", *GROUPS, "cap_p_top", "cap_n_top", *(f"switch_ron_{k}" for k in range(9)),
-            "preamp_gain", "preamp_clip_v", "comparator_eq_end_s", "comparator_decision_s",
-            "driver_tau_vref_s", "driver_tau_ground_s", "driver_tau_vcm_s", "vcm_v", "source_ohm"}
-NOT_NEGATIVE = {"comparator_noise_v", "driver_delay_s", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s"}
+            "preamp_gain", "preamp_clip_v", "preamp_slew_v_s", "comparator_eq_end_s", "comparator_decision_s",
+            *(f"driver_tau_{move}_s" for move in MOVES), "vcm_v", "source_ohm"}
+NOT_NEGATIVE = {"comparator_noise_v", "switch_aperture_s", "preamp_tau_s", "sequencer_delay_s",
+                *(f"driver_delay_{move}_s" for move in MOVES)}
 # a held error this large is a broken switch run, not a switch
 HELD_ERROR_LIMIT_V = 0.05
 
@@ -87,10 +94,14 @@ def check_parameters(parameters, where="parameters"):
     for name in sorted(NOT_NEGATIVE):
         if parameters[name] < 0:
             raise ModelError(f"{where}: {name} = {parameters[name]} is negative")
+    for move in MOVES:
+        if not TAIL_LIMITS[0] <= parameters[f"driver_tail_{move}"] <= TAIL_LIMITS[1]:
+            raise ModelError(f"{where}: driver_tail_{move} = {parameters[f'driver_tail_{move}']} is out of range")
     for name in HELD_ERRORS:
         if abs(parameters[name]) > HELD_ERROR_LIMIT_V:
             raise ModelError(f"{where}: {name} = {parameters[name]} V is out of range")
-    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s"):
+    for name in ("comparator_eq_end_s", "comparator_decision_s", "sequencer_delay_s", "switch_aperture_s",
+                 *(f"driver_delay_{move}_s" for move in MOVES)):
         if parameters[name] >= CONVERSION_S / 32:
             raise ModelError(f"{where}: {name} = {parameters[name]} s is longer than half a clock period")
     vin = [parameters[f"switch_vin_{k}"] for k in range(9)]
@@ -206,7 +217,8 @@ def main(argv=None):
     parser.add_argument("--parameters", required=True, type=Path)
     parser.add_argument("--folder", required=True, type=Path)
     parser.add_argument("--samples", type=int, default=4096, help="length of the coherent sine record")
-    parser.add_argument("--ramp-samples", type=int, default=RAMP_SAMPLES, help="conversions of the ramp histogram")
+    parser.add_argument("--ramp-samples", type=int, default=RAMP_SAMPLES,
+                        help="conversions of the ramp histogram, 0 for none")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
 
@@ -228,6 +240,10 @@ def main(argv=None):
     print(f"enob_bits = {tone.enob_bits:.3f}")
 
     # static linearity: the ramp runs without the model's noise, so each code's width is read to 1/16 LSB
+    if arguments.ramp_samples == 0:
+        print("no ramp: dnl and inl not run", file=sys.stderr)
+        print(f"comparator_noise_estimate_uv = {parameters['comparator_noise_v'] * 1e6:.2f}")
+        return
     ramp = record.read(run_ramp(parameters, arguments.ramp_samples, arguments.folder, arguments.seed, noise=False),
                        "ramp")
     widths = linearity.code_density(ramp.codes)

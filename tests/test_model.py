@@ -152,7 +152,7 @@ def test_nominal_parameters_read():
 
 @pytest.mark.parametrize("change", [
     pytest.param(lambda lines: [line for line in lines if not line.startswith("cap_n_l3 ")], id="missing"),
-    pytest.param(lambda lines: lines + ["driver_delay_s = 0.5e-9"], id="duplicate"),
+    pytest.param(lambda lines: lines + ["driver_delay_vref_s = 0.5e-9"], id="duplicate"),
     pytest.param(lambda lines: [line.replace("= 275e-6", "= 275u") for line in lines], id="not a number"),
     pytest.param(lambda lines: [line.replace("vcm_v = 0.6", "vcm_v 0.6") for line in lines], id="no equals sign"),
     pytest.param(lambda lines: lines + ["cap_p_h9 = 1e-13"], id="unknown"),
@@ -255,3 +255,11 @@ def test_short_sine_is_near_ideal(tmp_path):
     found = record.read(model.run_sine(parameters, 256, 127, amplitude, tmp_path, seed=2), "sine")
     spectrum.check_unclipped(found.codes)
     assert spectrum.analyse(found.codes, 127).sndr_db > 60.0
+
+
+def test_sndr_path_rejects_a_clipped_record(tmp_path, monkeypatch, capsys):
+    require_icarus()
+    monkeypatch.setattr(model, "AMPLITUDE_DBFS", 0.5)
+    with pytest.raises(spectrum.SpectrumError, match="clips"):
+        model.main(["--parameters", str(NOMINAL), "--folder", str(tmp_path), "--samples", "256"])
+    assert "sndr_db" not in capsys.readouterr().out

@@ -11,6 +11,8 @@ module guasar_model (
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real STEP_NS = 1.0;
+  localparam real PREAMP_STEP_NS = 2.0;
+  localparam real QUIET_TAUS = 12.0;
   localparam real SETTLED_TAUS = 30.0;
   localparam real DELAY_NS = SEQUENCER_DELAY_S * 1e9;
   localparam real APERTURE_NS = SWITCH_APERTURE_S * 1e9;
@@ -73,6 +75,7 @@ module guasar_model (
   real target_v [0:31];
   real move_ns [0:31];
   real tau_ns [0:31];
+  real tail [0:31];
   real settled_ns [0:1];
 
   // Each side's sum of C_i * V_i is a constant plus one decaying term for each
@@ -82,6 +85,7 @@ module guasar_model (
   real target_sum [0:1];
   real term_move_ns [0:2*TERMS-1];
   real term_tau_ns [0:2*TERMS-1];
+  real term_tail [0:2*TERMS-1];
   real term_amplitude [0:2*TERMS-1];
   real term_end_ns [0:2*TERMS-1];
 
@@ -135,6 +139,7 @@ module guasar_model (
       start_v[i] = target_v[i];
       move_ns[i] = 0.0;
       tau_ns[i] = DRIVER_TAU_VREF_S * 1e9;
+      tail[i] = 1.0;
     end
     for (int i = 0; i < 32; i++) target_sum[i / 16] += cap[i] * target_v[i];
     for (int side = 0; side < 2; side++)
@@ -163,13 +168,14 @@ module guasar_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // bottom plate of group i
+  // Bottom plate of group i. At the end of its delay a move steps by all but its tail, which then decays;
+  // a tail above one is a slow start, and one below zero an overshoot.
   function real bottom(input int i, input real t_ns);
     real elapsed;
     elapsed = t_ns - move_ns[i];
     if (elapsed <= 0.0) return start_v[i];
     if (elapsed > SETTLED_TAUS * tau_ns[i]) return target_v[i];
-    return target_v[i] + (start_v[i] - target_v[i]) * $exp(-elapsed / tau_ns[i]);
+    return target_v[i] + (start_v[i] - target_v[i]) * tail[i] * $exp(-elapsed / tau_ns[i]);
   endfunction
 
   // sum of C_i * V_i over one side
@@ -179,36 +185,58 @@ module guasar_model (
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
       if (t_ns < term_end_ns[j])
         sum += (t_ns <= term_move_ns[j]) ? term_amplitude[j] :
-               term_amplitude[j] * $exp(-(t_ns - term_move_ns[j]) / term_tau_ns[j]);
+               term_amplitude[j] * term_tail[j] * $exp(-(t_ns - term_move_ns[j]) / term_tau_ns[j]);
     return sum;
   endfunction
 
-  // a new select for group i: its plate floats through the break-before-make
-  // delay and then settles towards the new level
-  task move_group(input int i, input real level_v, input real settling_ns, input real now);
+  // A new select for group i: its plate floats through the move's delay and then settles towards the new
+  // level. Delay, tail and time constant belong to the kind of move, because the vcm gate slews a move from
+  // vref at the slow corner while a move from ground starts at once.
+  task move_group(input int i, input real level_v, input real now);
     int side, slot;
-    real from_v;
+    real from_v, delay_ns, settling_ns, fraction;
     side = i / 16;
+    if (level_v == VREF) begin
+      delay_ns = DRIVER_DELAY_VREF_S * 1e9;
+      settling_ns = DRIVER_TAU_VREF_S * 1e9;
+      fraction = DRIVER_TAIL_VREF;
+    end else if (level_v == 0.0) begin
+      delay_ns = DRIVER_DELAY_GROUND_S * 1e9;
+      settling_ns = DRIVER_TAU_GROUND_S * 1e9;
+      fraction = DRIVER_TAIL_GROUND;
+    end else if (target_v[i] == VREF) begin
+      delay_ns = DRIVER_DELAY_VCM_FROM_VREF_S * 1e9;
+      settling_ns = DRIVER_TAU_VCM_FROM_VREF_S * 1e9;
+      fraction = DRIVER_TAIL_VCM_FROM_VREF;
+    end else begin
+      delay_ns = DRIVER_DELAY_VCM_FROM_GROUND_S * 1e9;
+      settling_ns = DRIVER_TAU_VCM_FROM_GROUND_S * 1e9;
+      fraction = DRIVER_TAIL_VCM_FROM_GROUND;
+    end
     from_v = bottom(i, now);
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
-      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i] &&
+          term_tail[j] == tail[i])
         term_amplitude[j] -= cap[i] * (start_v[i] - target_v[i]);
     target_sum[side] += cap[i] * (level_v - target_v[i]);
 
     start_v[i] = from_v;
     target_v[i] = level_v;
-    move_ns[i] = now + DRIVER_DELAY_S * 1e9;
+    move_ns[i] = now + delay_ns;
     tau_ns[i] = settling_ns;
+    tail[i] = fraction;
 
     slot = -1;
     for (int j = side * TERMS; j < side * TERMS + TERMS; j++)
-      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i])
+      if (term_end_ns[j] > now && term_move_ns[j] == move_ns[i] && term_tau_ns[j] == tau_ns[i] &&
+          term_tail[j] == tail[i])
         slot = j;
     for (int j = side * TERMS; j < side * TERMS + TERMS && slot < 0; j++)
       if (term_end_ns[j] <= now) begin
         slot = j;
         term_move_ns[j] = move_ns[i];
         term_tau_ns[j] = tau_ns[i];
+        term_tail[j] = tail[i];
         term_end_ns[j] = move_ns[i] + SETTLED_TAUS * tau_ns[i];
         term_amplitude[j] = 0.0;
       end
@@ -339,18 +367,11 @@ module guasar_model (
       tracking = 1'b0;
     end
 
-  // bottom-plate drivers: break-before-make delay, then first-order settling
-  // to vref, ground or vcm
+  // bottom-plate drivers: vref, ground or vcm
   function real level(input logic r, input logic g);
     if (r) return VREF;
     if (g) return 0.0;
     return VCM_V;
-  endfunction
-
-  function real settling_ns(input logic r, input logic g);
-    if (r) return DRIVER_TAU_VREF_S * 1e9;
-    if (g) return DRIVER_TAU_GROUND_S * 1e9;
-    return DRIVER_TAU_VCM_S * 1e9;
   endfunction
 
   wire [31:0] r_all = {r_n_l, r_n_h, r_p_l, r_p_h};
@@ -373,7 +394,7 @@ module guasar_model (
       for (int i = 0; i < 32; i++) begin
         if (!changed[i]) continue;
         new_v = level(r_all[i], g_all[i]);
-        if (new_v != target_v[i]) move_group(i, new_v, settling_ns(r_all[i], g_all[i]), now);
+        if (new_v != target_v[i]) move_group(i, new_v, now);
       end
       if (tracking)
         for (int side = 0; side < 2; side++) coupled_v[side] = coupled(side, now);
@@ -387,7 +408,7 @@ module guasar_model (
   // A zero time constant makes it memoryless.
   real amp = 0.0;
   real amp_ns = 0.0;
-  real preamp_step_ns = STEP_NS;
+  real preamp_step_ns = PREAMP_STEP_NS;
   bit  joined = 1'b0;
   bit  zeroing = 1'b1;
   bit  equalising = 1'b0;
@@ -400,28 +421,53 @@ module guasar_model (
     return value;
   endfunction
 
+  // the stages' tail currents limit how fast amp can move
+  function real slewed(input real value, input real step_ns);
+    real limit;
+    limit = PREAMP_SLEW_V_S * 1e-9 * step_ns;
+    if (value > amp + limit) return amp + limit;
+    if (value < amp - limit) return amp - limit;
+    return value;
+  endfunction
+
   function real preamp_target(input real t_ns);
     if (!joined) return -PREAMP_GAIN * COMPARATOR_OFFSET_V;
     return PREAMP_GAIN * (top(P, t_ns) - top(N, t_ns) - COMPARATOR_OFFSET_V);
   endfunction
 
+  // Bottom-plate moves in flight decay below a few uV once QUIET_TAUS of their time constant have passed, and
+  // from then on the preamplifier's input is constant.
+  function real quiet_ns();
+    real latest;
+    latest = 0.0;
+    for (int j = 0; j < 2 * TERMS; j++)
+      if (term_end_ns[j] > amp_ns && term_move_ns[j] + QUIET_TAUS * term_tau_ns[j] > latest)
+        latest = term_move_ns[j] + QUIET_TAUS * term_tau_ns[j];
+    return latest;
+  endfunction
+
   // Over a step the input is taken as linear and the pole is solved exactly for that ramp.
   task preamp_advance(input real t_ns);
-    real next, step, begin_target, end_target, lag;
+    real next, step, begin_target, end_target, lag, settle_ns;
     if (t_ns <= amp_ns) return;
     if (zeroing || equalising) amp = 0.0;
     else if (TAU_NS <= 0.0) amp = clipped(preamp_target(t_ns));
-    else if (!joined) amp = clipped(preamp_target(t_ns) + (amp - preamp_target(t_ns)) * $exp(-(t_ns - amp_ns) / TAU_NS));
     else begin
+      settle_ns = joined ? quiet_ns() : 0.0;
+      if (settle_ns > t_ns) settle_ns = t_ns;
       begin_target = preamp_target(amp_ns);
-      while (amp_ns < t_ns - 1e-6) begin
-        next = (amp_ns + preamp_step_ns < t_ns) ? amp_ns + preamp_step_ns : t_ns;
+      while (amp_ns < settle_ns - 1e-6) begin
+        next = (amp_ns + preamp_step_ns < settle_ns) ? amp_ns + preamp_step_ns : settle_ns;
         step = next - amp_ns;
         end_target = preamp_target(next);
         lag = (end_target - begin_target) / step * TAU_NS;
-        amp = clipped(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS));
+        amp = clipped(slewed(end_target - lag + (amp - begin_target + lag) * $exp(-step / TAU_NS), step));
         begin_target = end_target;
         amp_ns = next;
+      end
+      if (amp_ns < t_ns) begin
+        end_target = preamp_target(t_ns);
+        amp = clipped(slewed(end_target + (amp - end_target) * $exp(-(t_ns - amp_ns) / TAU_NS), t_ns - amp_ns));
       end
     end
     amp_ns = t_ns;
