@@ -13,13 +13,13 @@ from guasar import agreement, blocks, measure, model, model_bench
 
 TCLK = 62.5e-9
 CONVERSION_S = 16 * TCLK
-# 15/32 of the sample rate: successive samples fold to 11.25 degrees apart, so three segments of four
-# conversions cover a quarter of the sine on an even grid, zero crossings and crests included
+# 15/32 of the sample rate: successive samples fold to 11.25 degrees apart, so one segment of four conversions
+# sits on the zero crossings and another towards the crests
 FREQUENCY_HZ = 468750.0
 AMPLITUDE_DBFS = -0.5
 CONVERSIONS = 4
 # phase of the sine, folded to one quarter, at the middle of each segment's conversions
-CENTRES_DEG = {1: 0.0, 2: 45.0, 3: 90.0}
+CENTRES_DEG = {1: 0.0, 2: 67.5}
 # sampling ends at the switches 817.4 to 817.9 ns after the start at the three corners
 FIRST_HOLD_S = 817.5e-9
 # the model holds one aperture after its smp, the transistors' smp falls after a kit buffer

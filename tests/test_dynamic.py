@@ -27,13 +27,12 @@ def test_phase_puts_the_conversions_around_the_centre(centre, folded):
     assert values == pytest.approx(expected, abs=1e-9)
 
 
-def test_segments_cover_a_quarter_of_the_sine_on_an_even_grid():
+def test_segments_hold_the_zero_crossings_and_reach_towards_the_crests():
     folded = []
     for centre in dynamic.CENTRES_DEG.values():
         values = dynamic.tone(1.0, dynamic.FREQUENCY_HZ, dynamic.tone_phase(centre), holds())
         folded += [math.degrees(math.asin(abs(value))) for value in values]
-    assert sorted(folded) == pytest.approx([5.625, 5.625, 16.875, 16.875, 28.125, 39.375, 50.625, 61.875,
-                                            73.125, 73.125, 84.375, 84.375], abs=1e-6)
+    assert sorted(folded) == pytest.approx([5.625, 5.625, 16.875, 16.875, 50.625, 61.875, 73.125, 84.375], abs=1e-6)
 
 
 def test_slope_at_the_crossings_and_the_crest():
@@ -51,12 +50,12 @@ def test_slope_of_the_chosen_tone_at_a_zero_crossing():
 
 # segment
 
-@pytest.mark.parametrize("text, number", [("1", 1), ("2.0", 2), ("3", 3)])
+@pytest.mark.parametrize("text, number", [("1", 1), ("2.0", 2), ("2", 2)])
 def test_segment_as_signoff_writes_it(text, number):
     assert dynamic.segment_number(text) == number
 
 
-@pytest.mark.parametrize("text", [None, "", "two", "1.5", "0", "4"])
+@pytest.mark.parametrize("text", [None, "", "two", "1.5", "0", "3"])
 def test_segment_missing_or_unknown_fails(text):
     with pytest.raises(blocks.BenchError):
         dynamic.segment_number(text)
