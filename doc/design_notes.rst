@@ -1034,3 +1034,47 @@ on the extracted group left 0.156 LSB after a 24 ns move from vcm to vref agains
 gave then. That hand run lacked the kit's spinit, so its figure is approximate, and the move has not been rerun
 with the lvt switch there; the recovery bench covers it on the extracted array. The latch repeated its previous
 decision once within 0.09 LSB of the trip point (above), and the cause was not traced.
+
+Dynamics in the model
+---------------------
+
+The model's comparator became a preamplifier of one pole with reset, clip and slew ahead of the latch, every
+sequencer output arrives at the routed delay, and the sampling switch passes its held error and aperture (doc/model.rst).
+The parameters come from block runs in the model bench at the corner and sample. Each step below was checked
+against the whole macro on transistors, and where the two disagreed the block run, not the model's equations, was
+mended at the cause.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first comparator run fitted the preamplifier's time constant to the recovery from a clip held for 30 ns
+  (6.76 ns at ss_cold against 3.80 ns for a small step). With it the model's ramp at ss_cold gave a DNL of
+  3.98 LSB, code 767 missing, because every input just below 256 LSB read 768. The transistors read the adc
+  bench's +255.5 LSB input as 767 at every corner, so the model's memory was far larger than the circuit's.
+- A time constant fitted on a conversion-like move in the comparator run (half the residue as the driver run's
+  move to vcm from vref, half from ground) still left the model reading 768 for +255.5 LSB at tt and ss_cold. The
+  driver run was the cause. It moved one 64-unit group alone, its other groups on ideal sources, and took one
+  delay, the longest of its four moves (6.04 ns at ss_cold for the vcm gate's move from vref), for every move.
+  In the whole macro, step 2 moves both 128-unit sub-arrays at once, and the top plates step most of the way
+  within about 1 ns: the adc bench at ss_cold went from +255.3 LSB to +6 LSB within 2 ns of the selects and to
+  -0.8 LSB by the end of the equalisation pulse, with an overshoot of the same sign as the new residue. The
+  driver run now moves half of one array with its sixteen drivers, and fits the top plate as a delayed step
+  and a decaying tail for each kind of move. With it the model reads the transistors' codes on the step-2 and
+  step-3 edges at every corner (table below), and its ramp gives a DNL of 0.15 to 0.21 LSB.
+- The comparator run's conversion-like move then ended inside the pulse at every corner, so nothing was left to
+  fit on it. The model's time constant is now the small step's, with the clip and the slew rate from the
+  saturation, and the recovery from a held clip is printed for reference.
+- ngspice 45 evaluated ``{large + small}`` to a wrong value inside a B source that held other braced parameters,
+  and the residue jumped at once instead of following its exponential. The sum is now a parameter of its own.
+- The transistor sine and the model first differed by 2 to 4 LSB, each differing code on the side of about 1.5
+  to 2 ns more tracking lag in the transistors. The switch run held its array's bottom plates on ideal levels,
+  but in the macro the drivers' on switches sit in series with the array while it tracks and add their own time
+  constant. The run now puts each driver's on switch, at the driver's width and gate level, between its group
+  and its level, and the aperture at tt moved from +0.63 to -1.24 ns (t_eff -9.83 ns against -7.96 ns). The
+  model takes a negative aperture as a delay of the input. The whole drivers gave the same aperture to 0.1 ps
+  but took 279 s of CPU against 11.5 s.
+- The logic bench applied each new input on the sequencer's falling smp, in the same time step in which the
+  model, now one routed delay late, took its hold, and every code came out one conversion late. The bench now
+  applies the input half a cycle later.
+- With the preamplifier integrated in 1 ns steps the 4096-sample sine took twice as long. It now steps by 2 ns,
+  and in one step once every bottom-plate move in flight has decayed by exp(-12).

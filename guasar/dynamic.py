@@ -1,9 +1,8 @@
 """The dynamic agreement bench: a near-Nyquist sine through the whole macro on transistors against the model
-converting the same input at the same instants, at one corner, for one segment of the tone."""
+converting the same input at the same instants, at one corner."""
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,30 +12,21 @@ from guasar import agreement, blocks, measure, model, model_bench
 
 TCLK = 62.5e-9
 CONVERSION_S = 16 * TCLK
-# 15/32 of the sample rate: successive samples fold to 11.25 degrees apart, so one segment of four conversions
-# sits on the zero crossings and another towards the crests
+# 15/32 of the sample rate: successive samples fold to 11.25 degrees apart, so six conversions reach from the
+# zero crossings, where the input moves fastest, to within 28 degrees of the crests
 FREQUENCY_HZ = 468750.0
 AMPLITUDE_DBFS = -0.5
-CONVERSIONS = 4
-# phase of the sine, folded to one quarter, at the middle of each segment's conversions
-CENTRES_DEG = {1: 0.0, 2: 67.5}
+CONVERSIONS = 6
+# phase of the sine, folded to one quarter, at the middle of the conversions
+CENTRE_DEG = 33.75
 # sampling ends at the switches 817.4 to 817.9 ns after the start at the three corners
 FIRST_HOLD_S = 817.5e-9
-# the model holds one aperture after its smp, the transistors' smp falls after a kit buffer
-ALIGNMENT_S = 2e-9
+# The model's hold sits one aperture from its smp port, which the drivers' time constant in the tracking path
+# puts up to about 2 ns ahead of the transistors' smp falling after its kit buffer; a conversion taken in another
+# cycle would be 62.5 ns off.
+ALIGNMENT_S = 5e-9
 # the model's input at its hold against the tone itself
 INPUT_TOLERANCE_LSB = 0.01
-
-
-def segment_number(text):
-    """The segment that signoff's row gives as SIGNOFF_SEGMENT, written 2 or 2.0."""
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise blocks.BenchError(f"segment {text!r} is not a number") from None
-    if value not in CENTRES_DEG:
-        raise blocks.BenchError(f"segment {text!r} is not one of {sorted(CENTRES_DEG)}")
-    return int(value)
 
 
 def tone_phase(centre_deg, frequency_hz=FREQUENCY_HZ, first_hold_s=FIRST_HOLD_S, conversions=CONVERSIONS):
@@ -132,12 +122,10 @@ def model_run(parameters, folder, amplitude_v, phase_rad, run, seed):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--segment", help="segment of the tone, in place of SIGNOFF_SEGMENT")
     parser.add_argument("--parameters", type=Path,
                         help="for development only: a model parameter file in place of the block runs")
     options = parser.parse_args(arguments)
     setting = blocks.Setting()
-    segment = segment_number(options.segment if options.segment is not None else os.environ.get("SIGNOFF_SEGMENT"))
 
     if options.parameters is None:
         values, times = model_bench.block_runs(setting)
@@ -150,8 +138,7 @@ def main(arguments=None):
 
     lsb = 2 * setting.vref / 1024
     amplitude = setting.vref * 10 ** (AMPLITUDE_DBFS / 20)
-    phase = tone_phase(CENTRES_DEG[segment])
-    print(f"segment = {segment}")
+    phase = tone_phase(CENTRE_DEG)
     print(f"frequency_khz = {FREQUENCY_HZ * 1e-3:.4f}")
     print(f"amplitude_dbfs = {AMPLITUDE_DBFS}")
     print(f"phase_deg = {math.degrees(phase):.4f}")

@@ -21,18 +21,16 @@ def holds(first=dynamic.FIRST_HOLD_S, count=dynamic.CONVERSIONS):
 @pytest.mark.parametrize("centre, folded", [(0.0, [16.875, 5.625, -5.625, -16.875]),
                                             (90.0, [106.875, 95.625, 84.375, 73.125])], ids=["zero", "crest"])
 def test_phase_puts_the_conversions_around_the_centre(centre, folded):
-    phase = dynamic.tone_phase(centre)
-    values = dynamic.tone(1.0, dynamic.FREQUENCY_HZ, phase, holds())
+    phase = dynamic.tone_phase(centre, conversions=4)
+    values = dynamic.tone(1.0, dynamic.FREQUENCY_HZ, phase, holds(count=4))
     expected = [(-1) ** index * math.sin(math.radians(angle)) for index, angle in enumerate(folded)]
     assert values == pytest.approx(expected, abs=1e-9)
 
 
-def test_segments_hold_the_zero_crossings_and_reach_towards_the_crests():
-    folded = []
-    for centre in dynamic.CENTRES_DEG.values():
-        values = dynamic.tone(1.0, dynamic.FREQUENCY_HZ, dynamic.tone_phase(centre), holds())
-        folded += [math.degrees(math.asin(abs(value))) for value in values]
-    assert sorted(folded) == pytest.approx([5.625, 5.625, 16.875, 16.875, 50.625, 61.875, 73.125, 84.375], abs=1e-6)
+def test_conversions_reach_from_the_zero_crossings_towards_the_crests():
+    values = dynamic.tone(1.0, dynamic.FREQUENCY_HZ, dynamic.tone_phase(dynamic.CENTRE_DEG), holds())
+    folded = sorted(math.degrees(math.asin(abs(value))) for value in values)
+    assert folded == pytest.approx([5.625, 16.875, 28.125, 39.375, 50.625, 61.875], abs=1e-6)
 
 
 def test_slope_at_the_crossings_and_the_crest():
@@ -48,29 +46,17 @@ def test_slope_of_the_chosen_tone_at_a_zero_crossing():
     assert dynamic.slope_lsb_ns(AMPLITUDE, dynamic.FREQUENCY_HZ, 0.0, 0.0, LSB) == pytest.approx(1.4236, abs=1e-4)
 
 
-# segment
-
-@pytest.mark.parametrize("text, number", [("1", 1), ("2.0", 2), ("2", 2)])
-def test_segment_as_signoff_writes_it(text, number):
-    assert dynamic.segment_number(text) == number
-
-
-@pytest.mark.parametrize("text", [None, "", "two", "1.5", "0", "3"])
-def test_segment_missing_or_unknown_fails(text):
-    with pytest.raises(blocks.BenchError):
-        dynamic.segment_number(text)
-
-
 # alignment
 
 def test_alignment_returns_each_offset():
     transistors = holds()
-    offsets = dynamic.check_alignment(transistors + [0.4e-9, -0.3e-9, 1.1e-9, 0.0], transistors)
-    assert offsets == pytest.approx([0.4e-9, -0.3e-9, 1.1e-9, 0.0], abs=1e-15)
+    shifts = [0.4e-9, -0.3e-9, 1.1e-9, 0.0, -1.9e-9, 4.2e-9]
+    offsets = dynamic.check_alignment(transistors + shifts, transistors)
+    assert offsets == pytest.approx(shifts, abs=1e-15)
 
 
-@pytest.mark.parametrize("shift", [dynamic.TCLK, -dynamic.TCLK, dynamic.CONVERSION_S, 2.5e-9, -2.5e-9])
-@pytest.mark.parametrize("where", [0, 3])
+@pytest.mark.parametrize("shift", [dynamic.TCLK, -dynamic.TCLK, dynamic.CONVERSION_S, 6e-9, -6e-9])
+@pytest.mark.parametrize("where", [0, 5])
 def test_alignment_fails_when_one_conversion_is_off(shift, where):
     transistors = holds()
     model = transistors + 0.5e-9
@@ -125,13 +111,13 @@ def test_model_inputs_on_the_tone_pass_and_late_ones_fail():
 
 # transistor deck's output
 
-CODES = [300, 700, 513, 12]
+CODES = [300, 700, 513, 12, 988, 40]
 
 
 def deck_columns(codes=CODES, step=0.5e-9):
     """Waveforms as the deck writes them: sampling ends 816.5 ns after the start of each microsecond and
     each code is valid 1.5 us after the start of its own."""
-    time = np.arange(0, 5.6e-6, step)
+    time = np.arange(0, 7.6e-6, step)
     columns = {"time": time, "pd": np.where(time < 110e-9, VDD, 0.0), "vrefs": np.full(time.shape, VREF)}
     phase = (time % PERIOD)
     columns["smp"] = np.where((time > 0.5e-6) & (phase > 504e-9) & (phase < 816.5e-9), VDD, 0.0)
@@ -156,6 +142,8 @@ hold1_ns = 816.5
 hold2_ns = 1816.5
 hold3_ns = 2816.5
 hold4_ns = 3816.5
+hold5_ns = 4816.5
+hold6_ns = 5816.5
 """
 
 
@@ -177,8 +165,8 @@ def test_deck_output_without_a_figure_fails(name):
 
 def test_deck_output_with_a_conversion_missing_fails():
     columns = deck_columns()
-    cut = columns["time"] < 4.4e-6
-    with pytest.raises(blocks.BenchError, match="3 conversions"):
+    cut = columns["time"] < 6.4e-6
+    with pytest.raises(blocks.BenchError, match="5 conversions"):
         dynamic.read_run(DECK_TEXT, {name: values[cut] for name, values in columns.items()}, VDD)
 
 
