@@ -660,15 +660,26 @@ time in ngspice. The results go into the model's parameter file, parameters.txt 
    * - comparator_noise_v
      - comparator_noise
      - .noise of both stages, referred to the input and taken twice for the auto-zero sample, an estimate
-   * - driver_tau_*, driver_delay_s
+   * - driver_tau_*, driver_delay_*, driver_tail_*
      - driver
-     - the 64-unit driver on group h1 of an array, vref through 10 ohm: a single pole through the 90% and
-       99.9% points of each move, and the longest delay of the four moves
-   * - vcm_v, vcm_tau_s
+     - one extracted array with its sixteen drivers, vref through 10 ohm and vcm held stiff: half of the array
+       moved at once to each level and back, and the top plate of each move fitted by least squares as a
+       delayed step and a decaying tail (this release; before it, one 64-unit driver through the 90% and 99.9%
+       points of its own plate, and the longest delay of the four moves)
+   * - vcm_v
      - vcm
      - vcm buffer and bias released, one unit kicked from ground to vcm with half the array on vcm: the mean
-       before the kick, and the slowest exponential from the peak that bounds the recovery once it is below
-       1/e, down to 1% of the peak
+       before the kick; the recovery time constant and overshoot are printed but not used
+   * - switch_held_error_*, switch_aperture_s
+     - switch_hold
+     - one bootstrap switch through 200 ohm on an extracted array whose bottom plates sit on their sampling
+       levels through each driver's on switch, 5 cycles of tracking: the held plate less the input at nine DC
+       levels, and the aperture from two ramps of opposite slope through vref/2, t_eff plus the tracking lag
+   * - preamp_*, comparator_eq_end_s, comparator_decision_s
+     - comparator_dynamics
+     - one frame at a 55% clock on ideal plates of 34 pF: gain from settled decisions at plus and minus 2 LSB,
+       time constant from a 4 LSB step, clip and slew rate from a saturation of 256 LSB, pulse end and
+       decision time from the clk pin
 
 The block runs of one corner and sample take 22 to 25 s of CPU, of which the comparator's ramps take 13 to 16 s.
 The agreement bench's whole-macro transient starts with a single cycle of power-down and stops after the sixth

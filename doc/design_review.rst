@@ -228,8 +228,8 @@ netlists, the layout script and the extracted array, and worked cases by hand; i
 near-Nyquist sine through the whole macro outside the project. A second review read the plans of the next steps
 with the comparator, driver, top-level and sequencer netlists, the adc and comparator benches, the model, the
 constraint and the flow script. The findings below concern the converter's timing on transistors and are fixed in
-the design. The other findings of those reviews concern the model, the datasheet, the CI time and the drawn
-comparator, and are not covered yet. Figures come from the schematics with the extracted capacitor array.
+the design. The findings on the model, the datasheet and the CI time follow in the next section; those on the
+drawn comparator are not covered yet. Figures come from the schematics with the extracted capacitor array.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,72 @@ comparator, and are not covered yet. Figures come from the schematics with the e
        drawn comparator's extraction.
      - decision_time row; flow: cmp has 7.1 ns of setup slack at ss_n40C_1v60 with its capture at the falling
        edge of a 45%-high clock.
+
+Review of the model and the CI time
+-----------------------------------
+
+The same reviews found that the model could not fail on the converter's dynamics and that its tests could not
+show it, and three smaller faults. Model figures come from the model bench's block runs at the corner, whole-macro
+figures from the schematics with the extracted capacitor array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 2
+     - The model's SNDR was the ideal quantiser plus the .noise estimate by construction: a memoryless comparator
+       with a fixed 2 ns decision, no sequencer delay, and no held error of the sampling switch.
+     - medium
+     - The comparator is a preamplifier of one pole, held at zero by auto-zero and the equalisation pulse,
+       clipped at its swing and limited in slew, ahead of the latch, with its gain, time constant, clip, slew
+       rate, pulse end and decision time from a comparator run at the corner and sample. The sampling switch's
+       held error over the input range and its aperture come from a switch run, and the drivers' moves from a
+       run that moves half of an array with its own drivers. vcm's recovery is left out, with its reason in
+       the model's documentation.
+     - Model tests (tests/test_model_dynamics.py): a fast preamplifier against the memoryless comparator, a slow
+       one with the move after the pulse against the binary search with memory that its pole predicts, code by
+       code, the move inside the pulse (the same codes as the memoryless
+       comparator), a cubic held error (its third harmonic within 1 dB). sndr and sndr_stretch at every corner
+       and sample; dynamic_agreement at every corner.
+   * - 3
+     - The datasheet gave each input a swing of 0.3 to 0.9 V.
+     - medium
+     - Each input swings from 0 V to vref. The datasheet's other figures were read against the run that each
+       names and taken from the CI run of this release.
+     - The datasheet's pin, range and characteristics tables read against the adc bench and the CI report.
+   * - 4
+     - The sndr path did not reject a clipped record.
+     - low
+     - The model command checks the sine record for codes 0 and 1023 before the spectrum.
+     - test_sndr_path_rejects_a_clipped_record (tests/test_model.py).
+   * - 6
+     - CI had no room left for the converged tolerances, the recovery bench and a transistor sine.
+     - medium
+     - The comparator bench's offset search starts with steps of 0.3 mV and falls back to 3 mV steps only when
+       it finds no trip point, which gives the same offsets and decision times (tt, ss_cold and ff_hot checked)
+       with one transient fewer in every sample. The model bench runs the ramp for DNL and INL at the nominal
+       sample only, since the dac_array configuration holds the capacitors' mismatch to its own row. The
+       transistor sine runs once a corner.
+     - The README's breakdown of the clean-clone CI run, bench by bench and fault by fault.
+   * - 9
+     - The model would have sampled about 4 ns before the transistors, about 6 LSB at a near-Nyquist zero
+       crossing.
+     - medium to high
+     - Every sequencer output reaches the model's analog part at the routed delay, and the hold comes one
+       aperture after smp falls at the sequencer's port, the aperture taken from the port through the kit buffer
+       and the switch, with the drivers' on switches in the tracking path.
+     - dynamic_agreement row: six conversions of a -0.5 dBFS tone at 468.75 kHz a corner, from the zero crossings
+       (1.42 LSB/ns) towards the crests, the model's hold instants checked against the transistors' smp edges.
+   * - 11
+     - The model tests' expected results did not follow from the model, and a 0.1 dB tolerance sat at a 4096-sample
+       record's own scatter.
+     - medium
+     - Paired tests on the same parameters and seed: noise on for the fast preamplifier against the memoryless
+       comparator, noise off where a code-by-code result is expected, and a loss worked out from the pole's
+       equation rather than a tolerance on the SNDR alone.
+     - tests/test_model_dynamics.py.

@@ -182,6 +182,17 @@ inputs and the records of a sine, a tone on a deck's time axis or a ramp.
 parameters by default (``MODEL_PARAMETERS=FILE`` to change) and write doc/model_spectrum.rst and
 doc/model_histogram.rst with their plots, failures too. They are not part of CI.
 
-Icarus needs about 10 ms of CPU a conversion with 0.5 ns tracking steps, 6 ms with 1 ns steps and about 2 ms
-with 4 ns steps, so the 4096-sample sine takes about 26 s and the ramp of 16384 conversions about 35 s. The full histogram with noise
-takes about 16 minutes.
+With the block runs' parameters of ss_cold the 4096-sample sine takes about 39 s of CPU in Icarus (9 ms a
+conversion) and the ramp of 16384 conversions about 90 s (5.5 ms, with 4 ns tracking steps), on a machine busy
+with other simulations. At that rate the full histogram with noise needs about 20 minutes; it was not rerun on
+this model.
+
+Checks against the transistors
+------------------------------
+
+Two rows hold the model to the whole macro on transistors with the extracted capacitor array, each at every
+corner. model_agreement compares the six DC codes of the adc bench's inputs. dynamic_agreement is the check on a
+dynamic input: a -0.5 dBFS tone at 468.75 kHz converted six times after a power-down release, the folded
+phases from the zero crossings (1.42 LSB/ns) to within 28 degrees of the crests, by a whole-macro deck with the
+routed delay at reltol 1e-4 and by the model with its noise off on the deck's own time axis and clock. Every
+transistor code must lie within 1 LSB of the model's (guasar/dynamic.py).
