@@ -1055,6 +1055,66 @@ The parameters come from block runs in the model bench at the corner and sample.
 against the whole macro on transistors, and where the two disagreed the block run, not the model's equations, was
 mended at the cause.
 
+Results
+~~~~~~~
+
+Block runs of the model bench without mismatch, schematics with the extracted array (``signoff sim
+signoff/guasar.toml model --corner CORNER --samples 0`` on the commit that fitted the drivers' moves on the top
+plate, before the switch run took the drivers' on switches, which changed only the held error and the aperture):
+
+================================================  ============  ============  ============
+Figure                                            tt            ss_cold       ff_hot
+================================================  ============  ============  ============
+preamplifier gain                                 26.2          39.8          15.7
+preamplifier time constant, 4 LSB step (ns)       3.60          3.80          3.16
+recovery from a held clip, reference (ns)         4.71          6.74          2.35
+clip, differential (mV)                           934           987           828
+slew rate, 20% to 80% of the clip (V/ns)          0.146         0.284         0.076
+equalisation end after the clk pin falls (ns)     7.86          10.07         6.50
+decision time, 2 LSB (ns)                         3.39          6.25          2.47
+move to vcm from vref: delay (ns)                 0.95          1.42          0.78
+move to vcm from vref: tail                       1.02          0.69          -0.20
+move to vcm from vref: time constant (ns)         0.12          1.55          3.05
+move to vref: delay (ns)                          0.85          1.17          0.68
+move to vref: tail                                -0.19         -0.17         -0.17
+move to vref: time constant (ns)                  3.71          4.15          3.45
+sine, 4096 samples, SNDR (dB, model)              61.14         61.45         60.73
+ramp, worst DNL / INL (LSB, model)                0.15 / 0.15   0.21 / 0.15   0.21 / -0.15
+================================================  ============  ============  ============
+
+The switch run with the drivers' on switches gave at tt a held error of -0.86 mV at most and an odd part of
+-0.11 mV at full scale, and an aperture of -1.24 ns (t_eff -9.83 ns, lag 8.59 ns), -1.25 ns at ss_cold and -1.13 ns
+at ff_hot. Both new block decks were run by hand at reltol 3.3e-5 at ss_cold and ff_hot from the dynamic bench's
+run folders: the drivers' delays were unchanged, their time constants moved by at most 0.5% and their tails by
+0.02, the aperture by 5 ps and the held error by 2 uV. The comparator run's deck gave every figure it then read
+within 0.1% at 3.3e-5 at all three corners when it was written, on the held-clip frame that it has again; the slew
+rate, which is read from the same frame since, was not rerun at the tighter tolerance.
+
+The model against the transistors on the edges of steps 2 and 3 (agreement bench run by hand with these
+inputs in place of the six, ``signoff sim ... agreement --corner CORNER --samples 0``; the model's codes with its
+noise off from the final block runs of the dynamic bench):
+
+==========  ==================================  ==================================
+Input       Transistors, tt / ss_cold / ff_hot  Model, tt / ss_cold / ff_hot
+==========  ==================================  ==================================
++255.5 LSB  767 / 767 / 767                     767 / 767 / 767
+-255.5 LSB  256 / 256 / 256                     256 / 256 / 256
++255.75     768 / 768 / 768                     768 / 768 / 768
+-255.75     255 / 255 / 255                     255 / 255 / 255
++127.5      639 / 639 / 639                     639 / 639 / 639
+-127.5      384 / 384 / 384                     384 / 384 / 384
+==========  ==================================  ==================================
+
+The dynamic bench (``signoff sim signoff/guasar.toml dynamic --corner tt,ss_cold,ff_hot --samples 0``) converted
+six samples of the tone at each corner. Every code agreed but one at ss_cold (930 on transistors, 931 in the
+model, at 425.4 LSB and 0.68 LSB/ns); at the steepest samples (1.36 to 1.42 LSB/ns) the codes were equal at every
+corner. The whole-macro deck took 1067 to 1152 s of CPU a corner on a machine busy with other runs, and at
+ss_cold the same deck at reltol 3.3e-5 gave the same six transistor codes (1470 s). At tt and ff_hot, four
+conversions at the zero crossings of an earlier form of the bench gave the same codes at 3.3e-5 as at 1e-4,
+with the hold times within 0.06 ns (943 and 1013 s). The same run
+with the same tone in two runs of four conversions gave at most 1 LSB at every corner, and before the switch run
+took the drivers into account, 2 to 4 LSB.
+
 Failures met
 ~~~~~~~~~~~~
 

@@ -60,8 +60,8 @@ cd0 dout0 0 20f
 * the first code is valid about 24 cycles after the start, each further one 16 cycles later
 .options klu
 * At the default reltol of 1e-3 a top plate near 0.6 V may err by 0.26 LSB, which decides a close
-* decision either way. At 1e-4 the codes of the first segment match a run at 3.3e-5 at tt and ff_hot,
-* and the hold times agree within 0.06 ns.
+* decision either way. At 1e-4 the codes match a run at 3.3e-5: this deck's six at ss_cold, and at tt and
+* ff_hot those of an earlier form with four conversions around the zero crossings.
 .options reltol=1e-4
 .tran 2n {(25 + 16*(conversions - 1))*tclk}
 

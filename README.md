@@ -32,7 +32,10 @@ slowest clock-to-output delay of the routed sequencer at ss_n40C_1v60, at every 
 run the clock 55% high, the duty limit that leaves the DAC the least time, and every whole-macro deck runs at
 reltol 1e-4 (doc/design_notes.rst, tolerance of the whole-macro decks). The rows marked "model" come from the
 real-number model (doc/model.rst), whose parameters the model bench takes from block runs at the same corner and
-mismatch sample. The sequencer's rows come from its routed layout and the logic bench from RTL. The recovery rows
+mismatch sample: the comparator as a preamplifier of one pole with reset, clip and slew ahead of the latch, the
+drivers' moves from half of an array moved by its own drivers, and the sampling switch's held error and aperture,
+with every sequencer output at the routed delay. The dynamic agreement row holds the model to the whole macro on a
+near-Nyquist tone. The sequencer's rows come from its routed layout and the logic bench from RTL. The recovery rows
 come from the comparator, four real drivers and the extracted arrays, and the other unmarked rows (comparator,
 vcm_loop, dac_driver) from a block's schematic alone, and the drawn array's rows from its extracted layout. The
 datasheet (doc/datasheet.rst) gives the electrical characteristics over the corners.
