@@ -152,15 +152,23 @@ meas tran botdiff find v(bottom) at=$&flip
 let start = botdiff - 0.45e-3
 set start = "$&start"
 
-* fine ramp, 0.05 mV steps
+* fine ramp, 0.05 mV steps. The trip point lies 0.15 to 0.45 mV above its start, within the ten
+* decisions of the first frame, so the ramp runs one frame; the second frame is run only if the first
+* has no trip. Both runs share their time step (0.2 ns, below a fiftieth of either length) and their
+* first microsecond.
 alter va dc = $start
 alter vb dc = 0.05e-3
-tran 0.2n 2u
+tran 0.2n 1u
 let flip = -1
 meas tran flip when v(outp) = $half rise=1 td=410n
 if flip lt 0
-  echo "fine ramp: outp never rose"
-  quit
+  tran 0.2n 2u
+  let flip = -1
+  meas tran flip when v(outp) = $half rise=1 td=410n
+  if flip lt 0
+    echo "fine ramp: outp never rose"
+    quit
+  end
 end
 meas tran topdiff find v(top) at=$&flip
 meas tran botdiff find v(bottom) at=$&flip

@@ -71,7 +71,7 @@ and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/guasar.toml`` in the CI run of commit eb0591b, at the three
+The figures below come from ``signoff run signoff/guasar.toml`` in the CI run of commit bb685de, at the three
 corners of the operating conditions: tt (typical column), ss at
 1.7 V and -40 C, and ff at 1.9 V and 85 C. Min and max are the extremes over those corners and, where a row says
 so, over fixed-seed mismatch samples. The source column says what was simulated: the whole macro on transistors
@@ -85,12 +85,12 @@ resolution                                                   10                 
 conversion rate, 16 MHz clock                                1                   MS/s
 code error, six DC inputs within 95% of full       1         1         1         LSB    schematic with extracted array
 scale, untrimmed
-SNDR, tone at 499.76 kHz, -0.2 dBFS, 4096          60.74     61.13     61.43     dB     model, nominal and 3 samples a
+SNDR, tone at 499.76 kHz, -0.2 dBFS, 4096          60.76     61.15     61.46     dB     model, nominal and 3 samples a
 samples                                                                                 corner
-SFDR, same tone                                    80.20     82.25     85.13     dB     model, same runs
-ENOB, same tone                                    9.80      9.86      9.91      bit    model, same runs
-DNL, worst code                                              0.09      0.15      LSB    model, 16384-conversion ramp
-INL, worst code, endpoint line                               0.13      0.14      LSB    model, same runs
+SFDR, same tone                                    81.08     82.79     84.87     dB     model, same runs
+ENOB, same tone                                    9.80      9.86      9.92      bit    model, same runs
+DNL, worst code                                              0.15      0.21      LSB    model, 16384-conversion ramp
+INL, worst code, endpoint line                               0.15      0.15      LSB    model, same ramps
 comparator offset, mean and 3 sigma of 30                    0.99      1.85      mV     comparator schematic
 samples
 comparator input-referred noise, estimate          186       242       319       uV     comparator schematic, .noise
@@ -112,13 +112,16 @@ and 1.95 V
 vcm buffer phase margin                            70.9      79.8      87.8      deg    vcm buffer schematic
 =================================================  ========  ========  ========  =====  =================================
 
-The SNDR row holds the specification's 56 dB at every corner and sample, and the model agrees with the transistors
-within 1 LSB on the six DC codes at every corner (agreement bench). The DNL figure is close to the resolution of
-the ramp, 0.064 LSB at 15.7 conversions a code. The histogram below, with 125 conversions a code and the model's
-noise, gives a worst DNL of 0.10 LSB and a worst INL of 0.12 LSB at tt, with about 0.03 LSB of statistical error
-in each code. The input at +0.95 of full scale reads 999 against 998 at tt and ff, and the one at -0.95 reads 24
-against 25 at ff, because the top-plate parasitic of about 48 fF raises the gain by 0.13%. The comparator's noise is an
-estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+The SNDR row holds the specification's 56 dB at every corner and sample. The model's comparator is a
+preamplifier with the block run's gain, time constant, clip and slew, its drivers move the plates as half an
+array moves on transistors, and its sampling switch takes the held error and aperture of a switch run. It agrees
+with the transistors within 1 LSB on the six DC codes (agreement bench) and on six conversions of a 468.75 kHz
+tone at every corner (dynamic bench). The DNL and INL figures come from a ramp of 15.7 conversions a code without
+the model's noise, whose resolution is 0.064 LSB; the widest codes lie next to the major transitions (640 and
+895 at tt and ss_cold, 256 at ff_hot). The input at +0.95 of full scale reads 999 against 998 and the one at -0.95 reads 24 against 25 at
+every corner, because the top plates' parasitic of about 48 fF while sampling raises the gain by 0.13%. The
+comparator's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The plots below come from an earlier model and were not remade for this release.
 
 Timing
 ------
@@ -174,10 +177,10 @@ Figure               guasar (tt)         published design
 process              SKY130, 130 nm      180 nm
 supply               1.8 V               1.5 V
 sampling rate        1 MS/s              1 MS/s
-SNDR                 61.13 dB            60.06 dB
+SNDR                 61.15 dB            60.06 dB
 ENOB                 9.86                9.69
-DNL                  -0.04 / +0.09 LSB   -0.30 / +0.33 LSB
-INL                  -0.13 / +0.10 LSB   -0.20 / +0.36 LSB
+DNL                  -0.04 / +0.15 LSB   -0.30 / +0.33 LSB
+INL                  -0.11 / +0.15 LSB   -0.20 / +0.36 LSB
 power                232.0 uW            10.45 uW
 FoM                  249 fJ/step         12.65 fJ/step
 ===================  ==================  ====================

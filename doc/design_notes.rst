@@ -1115,6 +1115,35 @@ with the hold times within 0.06 ns (943 and 1013 s). The same run
 with the same tone in two runs of four conversions gave at most 1 LSB at every corner, and before the switch run
 took the drivers into account, 2 to 4 LSB.
 
+The bench now runs the six conversions as two segments of three side by side (the row's ``at = {segment = [1,
+2]}``), the second segment with the tone advanced by three conversions, so that the two runs convert the samples
+of the run of six; a run of three took 437 to 557 s of CPU against 830 to 870 s for six, on a machine with six
+runs at once. Run by hand at reltol 3.3e-5 and 1e-5 (copies of the six decks of ``signoff sim
+signoff/guasar.toml dynamic --samples 0``), the segments read the same 18 codes as at 1e-4 but one: ff_hot's
+fifth conversion read 640 at 1e-4 and at 1e-5 and 639 at 3.3e-5, so the figure at ff_hot was 0, 1 and 0. The model,
+run with the tone shifted in steps of 0.05 ns, put that sample 0.05 ns (0.07 LSB) from its code edge. A sample
+so close to an edge reads either code within the decks' timing accuracy: the hold instants moved by up to 0.1 ns
+between the tolerances. As the agreement bench's DC inputs sit at mid-code, each run now reads the deck's release
+and clock from a run of 250 ns (30 s of CPU), runs the model with the tone shifted over plus and minus 1.5 ns on a
+0.05 ns grid, and takes the shift within plus and minus 1 ns (0.17 degrees of the tone) that leaves every sample
+farthest from a code edge of the model; it fails if that margin is under 0.14 LSB, 0.1 ns at the steepest
+sample, or if the full run's clock differs from the short run's by more than 10 ps. Its figures
+(``signoff sim signoff/guasar.toml dynamic --samples 0``, the two ss_cold and ff_hot runs of segment 2 again
+with ``--at segment=2`` after the first try failed the clock check on a 1 ps rounding), and the same decks
+by hand at reltol 3.3e-5:
+
+=========  ==================  ======================  ======================  ===============================
+Corner     Segment             Shift (ns)              Least margin (LSB)      Codes, transistors and model
+=========  ==================  ======================  ======================  ===============================
+tt         1 / 2               -0.25 / -0.65           0.359 / 0.177           931 147 807 / 297 637 479
+ss_cold    1 / 2               +0.70 / -0.75           0.414 / 0.220           931 147 807 / 298 636 481
+ff_hot     1 / 2               -0.20 / +0.55           0.355 / 0.248           932 146 808 / 294 640 476
+=========  ==================  ======================  ======================  ===============================
+
+Every transistor code equals the model's at 1e-4, so the figure is 0 at every corner; the first segment's
+conversion at 425 LSB, which read 930 against the model's 931 at ss_cold before the shift, sat close to an edge as
+well. At 3.3e-5 the transistors read the same 18 codes, their hold instants within 0.08 ns of those at 1e-4.
+
 Failures met
 ~~~~~~~~~~~~
 
@@ -1149,3 +1178,6 @@ Failures met
   applies the input half a cycle later.
 - With the preamplifier integrated in 1 ns steps the 4096-sample sine took twice as long. It now steps by 2 ns,
   and in one step once every bottom-plate move in flight has decayed by exp(-12).
+- The dynamic figure at ff_hot was 0 at reltol 1e-4 and 1e-5 and 1 at 3.3e-5: its fifth sample lay 0.07 LSB
+  from a code edge. Each run now shifts the tone by at most 1 ns to put its samples at least 0.14 LSB from the
+  model's edges, as the DC inputs sit at mid-code, and the figure is then the same at both tolerances.

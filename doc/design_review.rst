@@ -347,7 +347,14 @@ figures from the schematics with the extracted capacitor array.
        it finds no trip point, which gives the same offsets and decision times (tt, ss_cold and ff_hot checked)
        with one transient fewer in every sample. The model bench runs the ramp for DNL and INL at the nominal
        sample only, since the dac_array configuration holds the capacitors' mismatch to its own row. The
-       transistor sine runs once a corner.
+       transistor sine runs once a corner. The comparator bench's fine ramp runs one frame, and a second only
+       when the first has no trip point (the same figures on three samples at each corner, 17% less time).
+       signoff starts the benches in the order of the rows that need them, and the project's own rows follow
+       the specification's, so the dynamic bench's row comes first among them, and its six conversions a
+       corner run as two segments of three side by side (57 cycles a run in place of 105), so its whole-macro
+       transients no longer start after the recovery and mismatch runs nor hold one core for 15 minutes. The planted fault on the drivers'
+       vref switch is caught by driver_settling, whose bench moves the 64-unit group to vref through the
+       faulted switch (3.90 LSB at ff_hot, where the switch is fastest), in place of twelve model runs.
      - The README's breakdown of the clean-clone CI run, bench by bench and fault by fault.
    * - 9
      - The model would have sampled about 4 ns before the transistors, about 6 LSB at a near-Nyquist zero
@@ -356,7 +363,7 @@ figures from the schematics with the extracted capacitor array.
      - Every sequencer output reaches the model's analog part at the routed delay, and the hold comes one
        aperture after smp falls at the sequencer's port, the aperture taken from the port through the kit buffer
        and the switch, with the drivers' on switches in the tracking path.
-     - dynamic_agreement row: six conversions of a -0.5 dBFS tone at 468.75 kHz a corner, from the zero crossings
+     - dynamic_agreement row: six conversions of a -0.5 dBFS tone at 468.75 kHz a corner in two runs of three, from the zero crossings
        (1.42 LSB/ns) towards the crests, the model's hold instants checked against the transistors' smp edges.
    * - 11
      - The model tests' expected results did not follow from the model, and a 0.1 dB tolerance sat at a 4096-sample

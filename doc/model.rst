@@ -192,7 +192,11 @@ Checks against the transistors
 
 Two rows hold the model to the whole macro on transistors with the extracted capacitor array, each at every
 corner. model_agreement compares the six DC codes of the adc bench's inputs. dynamic_agreement is the check on a
-dynamic input: a -0.5 dBFS tone at 468.75 kHz converted six times after a power-down release, the folded
-phases from the zero crossings (1.42 LSB/ns) to within 28 degrees of the crests, by a whole-macro deck with the
-routed delay at reltol 1e-4 and by the model with its noise off on the deck's own time axis and clock. Every
-transistor code must lie within 1 LSB of the model's (guasar/dynamic.py).
+dynamic input: a -0.5 dBFS tone at 468.75 kHz converted six times, the folded phases from the zero crossings
+(1.42 LSB/ns) to within 28 degrees of the crests, by a whole-macro deck with the routed delay at reltol 1e-4 and
+by the model with its noise off on the deck's own time axis and clock. The six conversions run as two segments
+of three side by side, each released from power-down; the second takes the tone advanced by three conversions,
+so the two convert the samples that one run of six would. As the DC inputs sit at mid-code, each run first reads
+the deck's clock from a short run and shifts the tone by at most 1 ns (0.17 degrees) to the shift that puts its
+samples farthest from a code edge of the model, at least 0.14 LSB, so that no sample lies within the decks'
+timing accuracy of an edge. Every transistor code must lie within 1 LSB of the model's (guasar/dynamic.py).

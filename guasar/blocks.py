@@ -66,9 +66,9 @@ def require(found, names, deck):
     return [found[name] for name in names]
 
 
-def write_deck(setting, name, includes=(), replace=None):
-    """Copy benches/model/NAME.sp into the run folder, with the corner's header, the cells and any further
-    includes placed after its title line."""
+def write_deck(setting, name, includes=(), replace=None, stem=None):
+    """Copy benches/model/NAME.sp into the run folder as STEM.sp (NAME.sp by default), with the corner's header,
+    the cells and any further includes placed after its title line."""
     template = TEMPLATES / f"{name}.sp"
     lines = template.read_text().splitlines()
     if not lines:
@@ -78,7 +78,7 @@ def write_deck(setting, name, includes=(), replace=None):
         body = body.replace(key, value)
     head = [lines[0], f".include {setting.header}", f".include {setting.netlist}"]
     head += [f".include {path}" for path in includes]
-    deck = setting.folder / f"{name}.sp"
+    deck = setting.folder / f"{stem or name}.sp"
     deck.write_text("\n".join(head) + "\n" + body + "\n")
     return deck
 

@@ -57,13 +57,15 @@ cd0 dout0 0 20f
 .csparam supply = {vdd}
 .csparam count = {conversions}
 
-* the first code is valid about 24 cycles after the start, each further one 16 cycles later
 .options klu
 * At the default reltol of 1e-3 a top plate near 0.6 V may err by 0.26 LSB, which decides a close
-* decision either way. At 1e-4 the codes match a run at 3.3e-5: this deck's six at ss_cold, and at tt and
-* ff_hot those of an earlier form with four conversions around the zero crossings.
+* decision either way. At 1e-4 the codes of both segments, the tone shifted off the model's code edges by the
+* bench, match runs at 3.3e-5 at every corner.
 .options reltol=1e-4
-.tran 2n {(25 + 16*(conversions - 1))*tclk}
+* the bench sets the end: the last code's valid (25 + 16*(conversions - 1) cycles), or just past the first clock
+* cycle after the release for the run that reads the clock alone
+.param tstop = $STOP
+.tran 2n {tstop}
 
 .control
 set num_threads=1

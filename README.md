@@ -49,16 +49,17 @@ datasheet (doc/datasheet.rst) gives the electrical characteristics over the corn
 | cm_shift (extracted DAC) | at most 5 mV | 2.47 | 3.73 | 2.10 | adc |
 | switch_stress (the project's own row, extracted DAC) | at most 1.95 V | 1.821 | 1.834 | 1.913 | adc |
 | powerdown_current (extracted DAC) | at most 2 uA | 0.0051 | 0.0020 | 0.021 | powerdown |
-| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | -0.99 to 0.81 | -0.66 to 0.54 | -1.85 to 1.51 | comparator |
+| comparator_offset, mean and 3 sigma of 30 samples | within 2.34 mV | -0.99 to 0.81 | -0.65 to 0.54 | -1.85 to 1.51 | comparator |
 | decision_time (the project's own row), slowest of 30 samples, clk pin to cmp pin | at most 20 ns | | 12.24 | | comparator |
 | recovery (the project's own row), wrong decisions after -255.5 and -127.5 LSB (extracted DAC) | 0 | 0 | 0 | 0 | recovery |
 | recovery_mismatch (the project's own row), wrong decisions over 10 samples (extracted DAC) | 0 | | 0 | | recovery |
 | vcm_phase_margin | at least 60 deg | 79.8 | 87.8 | 70.9 | vcm_loop |
 | vcm_error_mismatch (the project's own row), mean and 3 sigma of 30 samples | within 6 mV | 3.99 | 4.00 | 3.97 | vcm_loop |
 | driver_settling (the project's own row), 23.875 ns after the port | at most 0.15 LSB | 0.0001 | 0.0036 | 0.0001 | dac_driver |
-| sndr (model), worst of 3 mismatch samples | at least 56 dB | 61.15 | 61.41 | 60.80 | model |
-| sndr_stretch (stretch, model), nominal run | at least 59 dB | 61.13 | 61.42 | 60.74 | model |
+| sndr (model), worst of 3 mismatch samples | at least 56 dB | 61.14 | 61.38 | 60.76 | model |
+| sndr_stretch (stretch, model), nominal run | at least 59 dB | 61.15 | 61.45 | 60.76 | model |
 | model_agreement, six DC codes, model against extracted DAC | at most 1 LSB | 1 | 1 | 1 | agreement |
+| dynamic_agreement (the project's own row), six conversions of a 468.75 kHz tone in two runs of three, model against extracted DAC | at most 1 LSB | 0 | 1 | 0 | dynamic |
 | logic_bench, failures of 156 conversions and the reset test | 0 | 0 | | | logic_bench |
 | flow_slack (routed, worst of setup and hold at ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | at least 0 ns | 0.156 | | | flow |
 | flow_violations (routed: router DRC, antennas, slew, capacitance, fanout, unconstrained paths) | 0 | 0 | | | flow |
@@ -84,9 +85,10 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| SFDR (dB), model, worst of the nominal run and 3 samples | 82.25 | 83.08 | 80.20 | model |
-| ENOB (bits), model, same runs | 9.86 | 9.91 | 9.80 | model |
-| worst DNL / INL (LSB), model, 16384-conversion ramp without noise, nominal run | 0.09 / 0.13 | 0.09 / 0.12 | 0.09 / 0.14 | model |
+| SFDR (dB), model, worst of the nominal run and 3 samples | 82.79 | 82.32 | 81.08 | model |
+| ENOB (bits), model, same runs | 9.86 | 9.90 | 9.80 | model |
+| worst DNL / INL (LSB), model, 16384-conversion ramp without noise, nominal run | 0.15 / 0.15 | 0.21 / 0.15 | 0.21 / -0.14 | model |
+| sampling switch aperture (ns), model's switch run: the held value's instant after smp falls at the sequencer's port, plus the tracking lag of source, switches and array | -1.24 | -1.25 | -1.13 | model |
 | comparator noise with the auto-zero sample (uV rms), an estimate from .noise | 242 | 186 | 319 | model |
 | average current from avdd / vref (uA), extracted DAC | 80.2 / 21.3 | 75.7 / 22.7 | 84.1 / 20.2 | adc |
 | top-plate difference moving during an evaluation (LSB), extracted DAC | 0.058 | 0.039 | 0.059 | adc |
