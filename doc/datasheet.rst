@@ -71,7 +71,7 @@ and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/guasar.toml`` in the CI run of commit bb685de, at the three
+The figures below come from ``signoff run signoff/guasar.toml`` in the CI run of commit d4f61c1, at the three
 corners of the operating conditions: tt (typical column), ss at
 1.7 V and -40 C, and ff at 1.9 V and 85 C. Min and max are the extremes over those corners and, where a row says
 so, over fixed-seed mismatch samples. The source column says what was simulated: the whole macro on transistors

@@ -1181,3 +1181,10 @@ Failures met
 - The dynamic figure at ff_hot was 0 at reltol 1e-4 and 1e-5 and 1 at 3.3e-5: its fifth sample lay 0.07 LSB
   from a code edge. Each run now shifts the tone by at most 1 ns to put its samples at least 0.14 LSB from the
   model's edges, as the DC inputs sit at mid-code, and the figure is then the same at both tolerances.
+- CI missed its 40 minutes. The clean-clone run of bb685de spent 2560 s on the benches alone, before its
+  faults (the machine was stopped during them). signoff starts the benches in the order of the rows that need
+  them, the specification's first, so the dynamic bench's three runs of about 15 minutes each started after the
+  recovery and mismatch runs of the project's own rows; the fault on the drivers ran the model bench twelve times.
+  The dynamic row now comes first among the project's rows and runs two segments of three conversions a corner
+  side by side, the drivers' fault is caught by driver_settling, and the comparator bench's fine ramp runs one
+  frame. The clean-clone run of d4f61c1 took 35 minutes 12 seconds: 1823 s of benches and 149 s of faults.

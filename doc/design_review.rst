@@ -355,7 +355,8 @@ figures from the schematics with the extracted capacitor array.
        transients no longer start after the recovery and mismatch runs nor hold one core for 15 minutes. The planted fault on the drivers'
        vref switch is caught by driver_settling, whose bench moves the 64-unit group to vref through the
        faulted switch (3.90 LSB at ff_hot, where the switch is fastest), in place of twelve model runs.
-     - The README's breakdown of the clean-clone CI run, bench by bench and fault by fault.
+     - The README's breakdown of the clean-clone CI run, bench by bench and fault by fault: 35 minutes 12 seconds
+       for commit d4f61c1, 1823 s of benches and 149 s of faults.
    * - 9
      - The model would have sampled about 4 ns before the transistors, about 6 LSB at a near-Nyquist zero
        crossing.

@@ -22,7 +22,7 @@ step through vcm, so the comparator's input common mode holds until the last dec
 
 ## Results
 
-The figures below come from the CI run of commit eb0591b on a clean clone (`signoff run signoff/guasar.toml` and
+The figures below come from the CI run of commit d4f61c1 on a clean clone (`signoff run signoff/guasar.toml` and
 `signoff run signoff/dac_array.toml`), which ended in SIGNOFF PASS for both configurations.
 
 The whole macro runs in ngspice with the sequencer's RTL co-simulated (d_cosim, Verilator), the drawn
@@ -59,7 +59,7 @@ datasheet (doc/datasheet.rst) gives the electrical characteristics over the corn
 | sndr (model), worst of 3 mismatch samples | at least 56 dB | 61.14 | 61.38 | 60.76 | model |
 | sndr_stretch (stretch, model), nominal run | at least 59 dB | 61.15 | 61.45 | 60.76 | model |
 | model_agreement, six DC codes, model against extracted DAC | at most 1 LSB | 1 | 1 | 1 | agreement |
-| dynamic_agreement (the project's own row), six conversions of a 468.75 kHz tone in two runs of three, model against extracted DAC | at most 1 LSB | 0 | 1 | 0 | dynamic |
+| dynamic_agreement (the project's own row), six conversions of a 468.75 kHz tone in two runs of three, model against extracted DAC | at most 1 LSB | 0 | 0 | 0 | dynamic |
 | logic_bench, failures of 156 conversions and the reset test | 0 | 0 | | | logic_bench |
 | flow_slack (routed, worst of setup and hold at ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | at least 0 ns | 0.156 | | | flow |
 | flow_violations (routed: router DRC, antennas, slew, capacitance, fanout, unconstrained paths) | 0 | 0 | | | flow |
@@ -76,8 +76,7 @@ sequencer's clk pin, so the synchroniser takes the release one cycle sooner.
 
 The drawn array passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/dac_array.toml`. The
 planted faults are a power-down buffer made an inverter (caught by powerdown_current, 74.8 to 82.5 uA), the drivers'
-vref switch at a tenth of its width (caught by sndr, 36.96 dB at ss_cold; the faulted model stays above 56 dB at tt
-and ff_hot, where the lvt switch is fast enough even at a tenth of its width), dvalid raised only for a new code
+vref switch at a tenth of its width (caught by driver_settling, 3.90 LSB at ff_hot to 12.40 LSB at ss_cold), dvalid raised only for a new code
 (caught by logic_bench, 135 failures), and a unit of the drawn array on the wrong group (caught by LVS in the
 dac_array configuration).
 
@@ -120,27 +119,34 @@ plates of the 64-unit capacitors in the high and low halves of each side. The bo
 kicked by the top plates' step for a few ns while their drivers restore them. It was made by
 scripts/plot_conversion.py from the record that the bench writes.
 
-The whole of .ci/run, from a clean clone of commit eb0591b with an empty HOME on 8 cores and nothing else running,
-took 38 minutes 7 seconds of wall time and exited 0. The build and the tests took about 1 minute 45 seconds and
-`signoff run signoff/dac_array.toml` about 15 s. `signoff run signoff/guasar.toml` spent 1736 s on the benches and
-448 s on the three planted faults. signoff starts the benches in the order of the rows that need them, so the
-bench stage went as follows (seconds from its start, and the sum of the runs' times):
+The whole of .ci/run, from a clean clone of commit d4f61c1 with an empty HOME on 8 cores and nothing else running,
+took 35 minutes 12 seconds of wall time and exited 0. The build and the tests took about 2 minutes 16 seconds and
+`signoff run signoff/dac_array.toml` 8 s. `signoff run signoff/guasar.toml` spent 1823 s on the benches and
+149 s on the three planted faults, which ran side by side: the power-down buffer in 148 s (the powerdown bench at
+three corners), dvalid in 9 s and the drivers' vref switch in 2 s. signoff starts the benches in the order of the
+rows that need them, the specification's rows first and then the project's own, so the bench stage went as
+follows (seconds from its start, and the sum of the runs' wall times on the loaded machine):
 
 | Bench | Runs | From | To | Sum of the runs (s) |
 |---|---|---|---|---|
-| adc | 3 | 0 | 965 | 2729 |
-| powerdown | 3 | 0 | 97 | 267 |
-| flow | 3 | 0 | 187 | 292 |
-| comparator | 90 mismatch samples | 86 | 711 | 2909 |
-| vcm_loop | 93 | 680 | 916 | 64 |
-| model | 12 | 682 | 933 | 980 |
-| agreement | 3 | 860 | 1736 | 2552 |
-| recovery | 13 | 917 | 1077 | 634 |
-| dac_driver, logic_bench | 4 | 878 | 918 | 4 |
+| adc | 3 | 0 | 922 | 2656 |
+| powerdown | 3 | 0 | 101 | 284 |
+| flow | 3 | 0 | 188 | 311 |
+| comparator | 90 mismatch samples | 93 | 487 | 1793 |
+| vcm_loop | 3 and 90 mismatch samples | 473 | 1440 | 64 |
+| model | 12 | 475 | 808 | 1236 |
+| agreement | 3 | 644 | 1619 | 2742 |
+| logic_bench | 1 | 803 | 805 | 2 |
+| dynamic | 6, two segments a corner | 805 | 1822 | 3278 |
+| dac_driver | 3 | 1439 | 1442 | 5 |
+| recovery | 13 | 1442 | 1622 | 652 |
 
-The agreement bench's three whole-macro transients start only after the comparator's mismatch samples and set the
-end of the bench stage; at reltol 1e-4 each takes about 14 minutes of one core. By the CPU time of its runs,
-.ci/run would take about 100 minutes on a machine of 2 cores.
+The runs of the adc, agreement and dynamic benches, whole-macro transients at reltol 1e-4, take about 15 minutes
+of one core each for six conversions and 9 minutes for the dynamic bench's three, and make up two thirds of the
+bench stage's run time; the dynamic bench's last runs set its end. By the sum of its runs' times, .ci/run would
+take about 110 minutes on a machine of 2 cores. The CI run of commit bb685de, with one dynamic run of six
+conversions a corner scheduled after every other row and the drivers' fault aimed at sndr, spent 2560 s on the
+benches alone; the machine was stopped during its fault stage.
 
 signoff/pending lists what is open, with the best figure of every unmet row. Every row is met, and the list holds
 one item, a fault of the plan's timing table, which the project follows the sequencer in. Runs at the crossings of the supply,
