@@ -37,7 +37,8 @@ INPUT_TOLERANCE_LSB = 0.01
 # 3.3e-5. As the agreement bench's DC inputs sit at mid-code, each run shifts the tone in time, by at most
 # SHIFT_LIMIT_S on a grid of SHIFT_STEP_S, to the shift that puts every sample farthest from a code edge of the
 # model; the grid reaches SHIFT_REACH_S so that an edge just past the limit counts. 1 ns is 0.17 degrees of
-# the tone; on the runs of the review the best shift within it left every sample 0.18 to 0.41 LSB from an edge.
+# the tone; in the runs recorded in doc/design_notes.rst the best shift within it left every sample 0.18 to
+# 0.41 LSB from an edge.
 SHIFT_STEP_S = 0.05e-9
 SHIFT_LIMIT_S = 1.0e-9
 SHIFT_REACH_S = 1.5e-9
