@@ -146,7 +146,10 @@ of one core each for six conversions and 9 minutes for the dynamic bench's three
 bench stage's run time; the dynamic bench's last runs set its end. By the sum of its runs' times, .ci/run would
 take about 110 minutes on a machine of 2 cores. The CI run of commit bb685de, with one dynamic run of six
 conversions a corner scheduled after every other row and the drivers' fault aimed at sndr, spent 2560 s on the
-benches alone; the machine was stopped during its fault stage.
+benches alone; the machine was stopped during its fault stage. A second clean-clone run, of commit e3f98e3 (which
+changes only a bench comment and a row's description) with a copy of the shared documents beside it so that
+signoff's lock check ran too, exited 0 in 31 minutes 35 seconds with SIGNOFF PASS for both configurations, the
+same figures, 1621 s of benches and 144 s of faults.
 
 signoff/pending lists what is open, with the best figure of every unmet row. Every row is met, and the list holds
 one item, a fault of the plan's timing table, which the project follows the sequencer in. Runs at the crossings of the supply,
