@@ -193,15 +193,18 @@ Application notes
 -----------------
 
 Source impedance. During tracking each input charges its side's array, about 36 pF at tt, through its source
-resistance and the switch's 33 to 45 ohm for 312.5 ns. With the 200 ohm a side that every simulation uses, the time
+resistance and the switch's 33 to 45 ohm for 312.5 ns. With the 200 ohm a side that every bench uses, the time
 constant is 8.7 ns and the track phase lasts 36 time constants, so a full-scale step settles far below an LSB. A
-full-scale step needs 8.3 time constants to settle within a quarter LSB, which allows up to about 1 kohm a side.
+full-scale step needs 8.3 time constants to settle within a quarter LSB; take them with the ss_cold array, 40.8 pF,
+and the switch's highest on-resistance, 45.2 ohm, and leave a margin, because the switch is not fully on for the
+whole track phase. A source of 1 kohm a side fails to settle a full-scale step within a quarter LSB at tt and at
+ss_cold.
 A source that cannot deliver the charge of the array at the start of tracking, such as an amplifier with a slow
 output stage, must be buffered by an RC network whose capacitor is large against 36 pF. Near Nyquist the tracking
 time constant sets a phase lag, and the on-resistance's dependence on the input adds distortion. The SFDR figures
 above are for 200 ohm. By the model's equations a higher source resistance adds only linear lag, because the
 distortion comes from the change of the switch's on-resistance with the input, which the source does not change.
-Other source resistances have not been simulated.
+No bench runs another source resistance.
 
 Reference decoupling. vref draws 21 uA on average at 1 MS/s, but in pulses of several mA within a few ns of each
 falling clock edge, when the drivers move the bottom plates. The benches feed vref through 10 ohm with no further
